@@ -1,0 +1,203 @@
+=====================================
+mould-stim design review, own table
+=====================================
+
+1 Findings of the plan review
+=============================
+
+The stimulator plan was read by three reviewers, each hunting one kind of
+failure (ordinary operation, limits and mode changes, budgets). Their
+findings are restated below with the failing case, the fix that the design
+carries, and what covers it in this project today. A finding whose cover
+comes with a later part says so in the last column, and that part brings
+its test.
+
+The findings and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 28 20 25
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Mirror input as a plain diode
+     - high
+     - A 10/2 um pfet_g5v0d10v5 input at VSD = VSG (1.26 V to 1.53 V)
+       against outputs at 0.30 V puts full scale at 209 uA to 227 uA on
+       SKY130, below 235.6 uA. Raising the outputs to the input's VSG
+       instead costs 1.47 V of drop at SG13G2 ss_cold.
+     - The input unit is cascoded and regulated to the outputs' VSD.
+     - Not covered yet. The mirror schematic brings the full_scale row at
+       all corners and a bench print of input and output VSD.
+   * - 2
+     - Bias diode drain not at VX
+     - high
+     - On SG13G2 the diode's VGS runs from 0.12 V (ff_hot) to 0.37 V
+       (ss_cold) while the units sit at 0.30 V, so the unit-to-diode ratio
+       spans 0.96 to 1.21.
+     - A replica of the regulated cascode holds the diode drain at VX.
+     - In part. dac_bias brings the diode drain out (port XD) through a
+       replica of the unit's steering switch, so a replica cascode holds
+       it at VX. Rows unit_ratio and unit_off of both stim configurations
+       hold each unit to the diode with both drains at VX, at every corner
+       and at both ends of the VX range (bench unit, section 2). The
+       replica cascode is an ideal stand-in in that bench until the
+       regulated cascode is drawn, and the full_scale row and the diode
+       VDS print come with the DAC schematic.
+   * - 3
+     - Break-before-make on every switch change
+     - high
+     - NA closing a cycle before PB at cathodic entry pulls EB to
+       -0.15 V, so PB sees 5.65 V gate to drain on SKY130 at ff. DUMP
+       opening a cycle early leaves 248 uA without a path for 1 us and
+       kicks about 21 pC into the electrode.
+     - Phase pairs change on one edge, DUMP is make-before-break, and
+       break-before-make holds only within a leg and between phase pairs.
+     - Not covered yet. The state machine brings its SymbiYosys
+       properties, and the bridge the charge and stress rows.
+   * - 4
+     - Stress limits equal to the fast supplies
+     - high
+     - A plain level shifter at ff_hot with 5 ns edges overshoots to
+       5.64 V and -0.17 V on SKY130 and to 3.76 V on SG13G2.
+     - Limits are device ratings plus 0.1 V, gate and drain apart, and
+       the supply ranges are the kits' library corners.
+     - The limits stand in the locked specification. The stress rows and
+       a hand-made stress case in the analysis tests come with the bridge.
+   * - 5
+     - Shield cascode window without body effect or code 0
+     - high
+     - SKY130 at ff_hot, code 0 and 1 pA through the shield leaves the
+       top of the LV stack at 2.09 V with VSH = 2.5 V. At ss_cold and
+       code 31, VSH = 2.0 V leaves the LV cascode 31 mV of VDS.
+     - VSH from a replica chain that tracks the HV NMOS, a standing
+       bleed current, windows recomputed with body effect, and code 0 in
+       the stress bench.
+     - Not covered yet. The mirror brings the stress rows at code 0, the
+       DNL and INL rows at ss_cold and a print of the shield source. See
+       also case 3 of section 2, which finds the replica chain itself
+       short of the window.
+   * - 6
+     - SKY130 regulator above its ceiling at ss_cold
+     - medium
+     - A common-source regulator at 1 uA puts VX at 0.66 V to 0.73 V,
+       and the LV cascode then needs its gate at 1.48 V to 1.65 V against
+       a ceiling of 1.47 V.
+     - Weak-inversion regulator with a wide LV cascode, and the ceiling
+       asserted in the sizing code.
+     - Not covered yet. The sizing code brings a test of the ceiling at
+       ss_cold.
+   * - 7
+     - Noise guard lets NaN through
+     - medium
+     - A NaN contribution compares false against zero, and a low
+       positive one passes, which are the two faces of the kit's noise
+       trap with a fully-on nfet_g5v0d10v5.
+     - Non-finite or negative contributions fail, and the bridge switch
+       is held to 4kT gds within a factor of 2.
+     - Not covered yet. The noise analysis brings unit tests with a NaN,
+       a negative and a low contribution.
+   * - 8
+     - Weak-unit fault not drawable on SKY130
+     - medium
+     - A 2 um2 unit at 3 % is 0.5/4 um, and 40 % of 0.5 um is below the
+       0.42 um minimum, so the fault crashes ngspice instead of failing
+       DNL.
+     - The SKY130 unit is at least 1.05 um wide.
+     - In part. The SKY130 unit is 2.0/4.0 um, so its weak copy is
+       0.8/4.0 um. The device tests draw a 0.8/4.0 um nfet_01v8 and the
+       device sweep passes DRC, LVS and extraction with it (section 3).
+       The fault itself, failing spec:dnl_low, comes with the DAC array.
+   * - 9
+     - Charge cross-check blind to solver error
+     - medium
+     - The .meas integral and the numpy integral agree within 0.04 fC at
+       reltol 1e-3 and 1e-5, while the net charge itself moves by 4.6 fC
+       between the two.
+     - A code-1 rerun a decade tighter must agree within 20 fC.
+     - Not covered yet. The charge bench brings the convergence test.
+   * - 10
+     - Noise sets the unit area
+     - medium
+     - At 2 um2 per unit the output noise is about 273 nA, above the
+       248 nA row, and the bias diode carries 96 % of the DAC's noise.
+     - Units and bias diode of 8 um2 or more.
+     - In part. The unit source and the bias diode are 2.0/4.0 um (8 um2)
+       on both kits, from the sizing file. The noise row at all corners
+       comes with the DAC schematic.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan and the specification raised three more cases.
+Each held for the plan as written. Each was run or worked as far as the
+parts built so far allow, and its rule is given below for the part that
+will carry it. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 40
+
+   * - No.
+     - Case
+     - What was run
+     - Rule and status
+   * - 1
+     - Full scale is never judged under mismatch
+     - The bias diode's error scales all 31 units together, and DNL and
+       INL are normalised to the measured step, so they cannot see it. The
+       unit bench over 300 schematic samples at tt gives a unit-to-diode
+       sigma of 3.40 % on SKY130 and 3.76 % on SG13G2 (doc/reports/unit.rst,
+       section 4), so 2.40 % and 2.66 % per device. The DAC alone then
+       spreads full scale by 2.44 % and 2.70 %, and the 5 % window is 2.05
+       and 1.85 sigma, before the mirror input unit adds its own error.
+     - Not built yet, and listed in signoff/pending under the full_scale
+       rows. The DAC array and mirror carry a sampled full-scale row of the
+       project's own: I31 of the 40 DNL samples within 235.6 uA to
+       260.4 uA at every corner. The bias diode and the mirror input unit
+       are sized so that full scale spreads by at most a third of the 5 %
+       window (1.67 %). Because IREF is fixed at 0.5 uA, a larger diode is
+       built from units in series and in parallel, so that its W/L equals
+       the unit's.
+   * - 2
+     - Code and lengths are not held for a round
+     - No run. The state machine is not written. Writing code 1 during GAP
+       of a code-31 round returns 1.6 nC against 49.6 nC delivered, which
+       leaves 97 % of the phase charge on the electrode.
+     - Not built yet, and listed in signoff/pending under ctrl:rtl.
+       bridge_ctrl captures the code, the phase length and the gap length
+       when a round leaves IDLE and holds them until it returns there. A
+       proof shows that both phases use the captured values, and the
+       testbench writes a new code and new lengths during GAP.
+   * - 3
+     - The VSH replica leaves the LV cascode no VDS
+     - The study deck doc/studies/vsh_replica.sp (``ngspice -b
+       doc/studies/vsh_replica.sp``) stacks a 10/1 um nfet_g5v0d10v5 diode
+       at 15.5 uA on a 0.55 V copy of VX at ss, -40 C, and draws 15.5 uA
+       from an equal shield. VSH is 1.77 V, below the 2.2 V to 3.0 V
+       window, and the LV cascode is left 3.9 mV of VDS. The hand value is
+       0 V, because the shield and the replica drop the same VGS.
+     - Not built yet, and listed in signoff/pending under the full_scale
+       and DNL rows, which the mirror brings. The replica diode stands on
+       VX plus a defined VDS allowance for the LV cascode (for example a
+       replica of the LV cascode at its own current density), so that VSH
+       lands inside 2.2 V to 3.0 V on SKY130 and 1.6 V to 2.0 V on SG13G2
+       at every corner. The mirror cell's bench includes the real LV
+       cascode rather than an ideal input sink.
+
+3 Device sweep
+==============
+
+The primitive configurations prims_sky130 and prims_sg13g2 sign off one cell
+per device of design/KIT/sweep.toml, routed to labelled tracks by the
+library's channel router. The sweep holds nfet_lv at 2.0/4.0, 0.8/4.0, the
+minimum size, 1.0/0.5, 4.0/1.0 in four fingers and 3.0/0.5 in three, and
+pfet_lv at 0.84 um by the minimum length and 2.0/1.0 in two fingers. Every
+cell passes drc, lvs and pex in ``signoff run signoff/prims_sky130.toml`` and
+``signoff run signoff/prims_sg13g2.toml``. The 0.8/4.0 nfet is the weak copy
+of the SKY130 unit.

@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# blocks/__init__.py    stimulator cells and the row placer they share
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from ..devices.mos import mos
+
+
+class Row:
+    """Device cells placed left to right, bottoms aligned, a kit gap apart."""
+
+    def __init__(self, layout, cell, kit):
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+        self.x = 0
+        self.placed = []
+        self.drawn = {}
+
+    def add(self, role, size, name=None):
+        key = (role, size["w"], size["l"], size["nf"])
+        if key not in self.drawn:
+            self.drawn[key] = mos(self.layout, self.kit, role, size["w"], size["l"],
+                                  size["nf"], name=name)
+        device = self.drawn[key]
+        box = device.cell.bbox()
+        gap = self.kit.to_dbu(self.kit.rule("row.gap")) if self.placed else 0
+        shift = db.Vector(self.x + gap - box.left, -box.bottom)
+        self.cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(shift)))
+        self.x += gap + box.width()
+        placed = Placed(device, shift)
+        self.placed.append(placed)
+        return placed
+
+    def bottom(self):
+        return 0.0
+
+    def top(self):
+        return max(p.device.cell.bbox().height() for p in self.placed) * self.kit.dbu
+
+    def right(self):
+        return self.x * self.kit.dbu
+
+
+class Placed:
+    """A device in its parent's coordinates."""
+
+    def __init__(self, device, shift):
+        self.device = device
+        self.shift = shift
+
+    def __getattr__(self, key):
+        access = self.__dict__["device"].access
+        if key not in access:
+            raise AttributeError(key)
+        return [access[key].moved(self.shift)]

@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# blocks/sweep.py    device sweep cells of the primitive library
+# ----------------------------------------------------------------------------
+
+from .. import route, sizes
+from . import Row
+from .dac import label_ports
+
+PORTS = ("D", "G", "S", "B")
+
+
+def path(kit):
+    return sizes.ROOT / "design" / kit.name / "sweep.toml"
+
+
+def cell_name(part):
+    role, size = part.split(".")
+    return f"mos_{role}_{size}"
+
+
+def parts(kit):
+    """Cell name -> (role, size) for every device of the kit's sweep."""
+    return {cell_name(part): (part.split(".")[0], size)
+            for part, size in sizes.load(kit, path(kit)).items()}
+
+
+def device_cell(layout, kit, name, role, size):
+    cell = layout.create_cell(name)
+    row = Row(layout, cell, kit)
+    device = row.add(role, size)
+    below = {"B": device.b, "S": device.s, "D": device.d}
+    lower = route.channel(layout, cell, kit, below, "below", row.bottom())
+    upper = route.channel(layout, cell, kit, {"G": device.g}, "above", row.top())
+    label_ports(layout, cell, kit, {**lower, **upper}, PORTS)
+    return cell

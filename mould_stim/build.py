@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# build.py    writes every layout and netlist of a kit
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kits, netlist, sizes
+from .blocks import dac, sweep
+
+BLOCKS = {**dac.CELLS}
+
+
+def new_layout(kit):
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    if kit.name == "sg13g2":
+        from .devices.sg13 import load_library
+        load_library()
+        layout.technology_name = kit.technology
+    return layout
+
+
+def layouts(kit, folder, cells=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parts = sizes.load(kit)
+    devices = sweep.parts(kit)
+    written = []
+    for name in cells or [*BLOCKS, *devices]:
+        layout = new_layout(kit)
+        if name in BLOCKS:
+            top = BLOCKS[name](layout, kit, parts)
+        else:
+            top = sweep.device_cell(layout, kit, name, *devices[name])
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        options.add_cell(top.cell_index())
+        target = folder / f"{name}.gds"
+        layout.write(str(target), options)
+        written.append(target)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mould_stim.build")
+    parser.add_argument("kit")
+    parser.add_argument("--gds", help="folder for the layouts")
+    parser.add_argument("--spice", help="folder for the schematic netlists")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.get(args.kit)
+    except kits.KitError as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 2
+    if args.gds:
+        for path in layouts(kit, args.gds):
+            print(f"wrote {path}")
+    if args.spice:
+        for path in netlist.write(kit, args.spice, sweep.parts(kit)):
+            print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

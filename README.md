@@ -1,0 +1,74 @@
+# mould-stim
+
+mould-stim is a Python library of klayout.db layout generators and the
+biphasic current stimulator front end drawn with it, on SKY130 (sky130A) and
+IHP SG13G2 (ihp-sg13g2). A 5-bit thermometric DAC sinks 0.5 uA to 15.5 uA
+from a 1:16 regulated-cascode mirror, which drives an H-bridge into the
+electrode pair. Every layout, schematic netlist and bench of both kits comes
+from this repository in one build.
+
+## 1 Set-up
+
+On a machine with the tools of section 2, these two commands are the whole
+set-up and test:
+
+    make
+    make check
+
+`make` creates a Python venv in build/venv (it sees the machine's klayout
+and numpy and adds pytest), then writes every layout of both kits to
+build/KIT/gds and every schematic netlist to build/KIT/spice. `make check`
+runs the tests and then `signoff run` on every configuration in signoff/,
+and fails if any run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI runs
+`bash .ci/run`, which calls `make check` and prints signoff/pending.
+
+The schematic netlists under cells/KIT/ are generated files, committed so
+that a reader sees them. `make cells` rewrites them, and the rebuilt check
+of `signoff run` compares them with the copies in build/.
+
+## 2 Tools
+
+The project needs the following tools on the machine.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command (`signoff help`) |
+| KLayout, Magic, netgen, ngspice | run by signoff |
+| Python 3.11 or newer, with klayout and numpy | the generators |
+| sky130A and ihp-sg13g2 under PDK_ROOT | the process kits |
+
+`signoff run signoff/NAME.toml` judges a configuration, and its last line is
+the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in signoff/pending, which lists
+every row, cell and fault not yet met or built.
+
+The sign-off route per kit is given in the following table.
+
+| Kit | DRC | Extraction | LVS |
+|---|---|---|---|
+| SKY130 | the kit's KLayout deck (sky130A_mr.drc) and Magic's full rules | Magic | netgen |
+| SG13G2 | the kit's KLayout deck, main and extra rules | Magic | netgen, where the kit's KLayout LVS deck was asked for |
+
+## 3 Repository
+
+The folders are listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| mould_stim/ | the library: kits, devices, router, blocks, netlist templates, build |
+| design/KIT/ | sizing and device-sweep files, read by both the layout and the netlist code |
+| cells/KIT/ | schematic netlists, generated from the templates |
+| benches/ | ngspice decks, shared by both kits |
+| signoff/ | configurations, the copied locked limits, pending |
+| tests/ | pytest |
+| doc/ | design review, reports and studies |
+
+## 4 Status
+
+The DAC unit source (dac_unit) and the bias diode (dac_bias) are drawn on
+both kits, and pass drc, lvs and pex in `signoff run signoff/stim_sky130.toml`
+and `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
+doc/reports/unit.rst. The device sweep of the primitive library passes the
+same checks in the two prims configurations. Every other row, cell and fault
+of the core stands in signoff/pending, and doc/design_review.rst says what
+covers each finding of the plan's review.
