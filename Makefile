@@ -43,7 +43,7 @@ signoff: all
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    start=$$(date +%s); \
-	    signoff run $$config 2>&1 | tee build/$$name.signoff.txt; \
+	    signoff run $$config -v 2>&1 | tee build/$$name.signoff.txt; \
 	    verdict=$$(tail -n 1 build/$$name.signoff.txt); \
 	    echo "$$name: $$(( $$(date +%s) - start )) s"; \
 	    case "$$verdict" in \

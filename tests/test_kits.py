@@ -49,3 +49,9 @@ def test_description_is_complete(name):
         assert kit.layer(cut) and kit.rule(f"{cut}.size") > 0
     for role in ("nfet_lv", "pfet_lv", "nfet_hv", "pfet_hv", "mim"):
         assert kit.model(role)
+
+
+def test_build_refuses_an_unknown_kit(capsys):
+    from mould_stim import build
+    assert build.main(["nokit", "--spice", "unused"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
