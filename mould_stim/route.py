@@ -2,7 +2,6 @@
 # route.py    channel routing on the two routing metals
 # ----------------------------------------------------------------------------
 
-import klayout.db as db
 
 from .geometry import Painter
 
