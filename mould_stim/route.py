@@ -2,7 +2,6 @@
 # route.py    channel routing on the two routing metals
 # ----------------------------------------------------------------------------
 
-
 from .geometry import Painter
 
 
