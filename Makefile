@@ -53,9 +53,8 @@ signoff: all
 	done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
-check: all
-	$(MAKE) test
-	$(MAKE) signoff
+# tests first, then sign-off on a fresh build
+check: test signoff
 
 clean:
 	rm -rf build

@@ -144,16 +144,16 @@ def draw(paint, kit, flavour, width, length, nf):
 
     # source strips, met1 strap above the diffusion
     if nf > 1:
-        mcon_bottom = width + rule("met1.mcon_enclosure")
+        mcon_bottom = width + rule("mcon.enc_above")
         source_top = mcon_bottom + mcon
         for left, right in sources:
             terminals["s"].append(
                 paint.box("li1", left, li_bottom, right, source_top))
             paint.box("mcon", left, mcon_bottom, right, source_top)
-        met1_end = rule("met1.mcon_end")
+        met1_end = rule("mcon.enc_above_end")
         terminals["s_met1"].append(paint.box(
             "met1", sources[0][0] - met1_end, width,
-            sources[-1][1] + met1_end, source_top + rule("met1.mcon_enclosure")))
+            sources[-1][1] + met1_end, source_top + rule("mcon.enc_above")))
     else:
         source_top = li_top
         left, right = sources[0]
@@ -181,9 +181,9 @@ def draw(paint, kit, flavour, width, length, nf):
                             source_top + rule("li1.space")))
     if nf > 1:
         # room for an mcon on the gate strap above the met1 source strap
-        strap_top = source_top + rule("met1.mcon_enclosure")
+        strap_top = source_top + rule("mcon.enc_above")
         gate_cut = kit.snap(max(gate_cut,
-                                strap_top + rule("met1.space") + rule("met1.mcon_end"),
+                                strap_top + rule("met1.space") + rule("mcon.enc_above_end"),
                                 source_top + rule("mcon.space")))
     poly_enclosure = rule("licon.poly_enclosure")
     poly_end = rule("licon.poly_end")

@@ -193,9 +193,9 @@ def pcell_mos(layout, kit, role, w, l, nf=1, name=None):
     drains = strips[1::2]
 
     # Via1 pads on the sources, tall enough for M1.d on a short strip
-    via = rule("V1.size")
-    pad_width = via + 2 * rule("V1.end_enclosure")
-    pad_height = max(via + 2 * rule("V1.enclosure"), rule("M1.area") / pad_width)
+    via = rule("Via1.size")
+    pad_width = via + 2 * rule("Via1.enc_below_end")
+    pad_height = max(via + 2 * rule("Via1.enc_below"), rule("Metal1.area") / pad_width)
     pad_height = math.ceil(pad_height / (2 * kit.grid) - 1e-6) * 2 * kit.grid
     middle = kit.snap((min(strip[1] for strip in strips)
                        + max(strip[3] for strip in strips)) / 2)
@@ -206,12 +206,12 @@ def pcell_mos(layout, kit, role, w, l, nf=1, name=None):
     cut = rule("Cnt.size")
     cut_bottom = kit.snap_up(max(top + rule("Cnt.gate_activ_space"),
                                top + rule("Gat.activ_space") + rule("Cnt.gate_enclosure"),
-                               strip_top + rule("M1.space")))
+                               strip_top + rule("Metal1.space")))
     if nf == 1:
         # room for router stubs on Metal2 to the strips below and the strap above
-        stub_end = via + 2 * rule("V1.end_enclosure")
+        stub_end = via + 2 * rule("Via1.enc_below_end")
         cut_bottom = kit.snap_up(max(cut_bottom, strip_bottom + stub_end
-                                   + rule("Mn.space") + rule("Mn.end_enclosure")))
+                                   + rule("Metal2.space") + rule("Via1.enc_above_end")))
     poly_bottom = cut_bottom - rule("Cnt.gate_enclosure")
     poly_top = cut_bottom + cut + rule("Cnt.gate_enclosure")
     paint.box("GatPoly", left, poly_bottom, right, poly_top)
@@ -227,14 +227,14 @@ def pcell_mos(layout, kit, role, w, l, nf=1, name=None):
         drain_bottom = kit.snap(min(strip[1] for strip in strips))
         drain_strap = source_strap = None
         for strip in strips:
-            if (strip[2] - strip[0]) * (strip[3] - strip[1]) < rule("M1.area"):
+            if (strip[2] - strip[0]) * (strip[3] - strip[1]) < rule("Metal1.area"):
                 centre = (strip[0] + strip[2]) / 2
                 paint.box("Metal1", centre - pad_width / 2, middle - pad_height / 2,
                           centre + pad_width / 2, middle + pad_height / 2)
 
     # drain strap, Metal1 below
     else:
-        drain_top = kit.snap(strip_bottom - rule("M1.space"))
+        drain_top = kit.snap(strip_bottom - rule("Metal1.space"))
         drain_bottom = drain_top - STRAP
         drain_strap = paint.box("Metal1", left, drain_bottom, right, drain_top)
         for drain in drains:
@@ -254,10 +254,10 @@ def pcell_mos(layout, kit, role, w, l, nf=1, name=None):
     if nf > 1:
         source_strap = paint.box(
             "Metal2",
-            min(left, via_lefts[0] - rule("Mn.end_enclosure")),
-            via_bottom - rule("Mn.end_enclosure"),
-            max(right, via_lefts[-1] + via + rule("Mn.end_enclosure")),
-            via_bottom + via + rule("Mn.end_enclosure"))
+            min(left, via_lefts[0] - rule("Via1.enc_above_end")),
+            via_bottom - rule("Via1.enc_above_end"),
+            max(right, via_lefts[-1] + via + rule("Via1.enc_above_end")),
+            via_bottom + via + rule("Via1.enc_above_end"))
 
     # body tie on the left
     enclosure = rule("Cnt.activ_enclosure")

@@ -81,8 +81,6 @@ RULES = {
     "npc.diff_space":           0.09,
     "li1.licon_end":            0.08,
     "li1.area":                 0.0561,
-    "met1.mcon_enclosure":      0.03,
-    "met1.mcon_end":            0.06,
     "met1.area":                0.083,
     "implant.enclosure":        0.125,
     "implant.width":            0.38,
@@ -94,7 +92,7 @@ RULES = {
     "nwell.ndiff_space":        0.34,
     "nwell.ptap_space":         0.13,
     "nwell.stack_margin":       0.08,
-    # cuts for routing: enclosure below and above, on the sides and ends
+    # cuts: enclosure below and above, on the sides and ends
     "mcon.enc_below":           0.0,
     "mcon.enc_below_end":       0.0,
     "mcon.enc_above":           0.03,
