@@ -8,7 +8,7 @@ READY   := $(VENV)/installed
 KITS    := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts netlists cells check test signoff clean
+.PHONY: all layouts netlists cells tables sizes check test signoff clean
 
 all: layouts netlists
 
@@ -32,6 +32,20 @@ netlists: $(READY)
 cells: $(READY)
 	@for kit in $(KITS); do \
 	    $(PYTHON) -m mould_stim.build $$kit --spice cells/$$kit || exit 1; \
+	done
+
+# device tables and Pelgrom and noise studies from ngspice, one thread a run,
+# spread over the cores; minutes, so not part of check
+tables: $(READY)
+	@for kit in $(KITS); do \
+	    $(PYTHON) -m mould_stim.sizing tables $$kit --work build/sizing || exit 1; \
+	done
+
+# sizing files and their budget reports from the committed tables; run
+# make cells after it, so the netlists follow
+sizes: $(READY)
+	@for kit in $(KITS); do \
+	    $(PYTHON) -m mould_stim.sizing sizes $$kit || exit 1; \
 	done
 
 test: $(READY)

@@ -32,8 +32,12 @@ The findings and their cover are listed in the following table.
        SKY130, below 235.6 uA. Raising the outputs to the input's VSG
        instead costs 1.47 V of drop at SG13G2 ss_cold.
      - The input unit is cascoded and regulated to the outputs' VSD.
-     - Not covered yet. The mirror schematic brings the full_scale row at
-       all corners and a bench print of input and output VSD.
+     - In part. The mirror rule of mould_stim.sizing sizes the input
+       unit's wide-swing cascode bias for 0.30 V at tt and checks the input
+       VSD at every corner, and sizes the OTA that holds the outputs at the
+       input's VSD (doc/sizing.rst, section 4.3). The mirror schematic
+       brings the full_scale row at all corners and a bench print of input
+       and output VSD.
    * - 2
      - Bias diode drain not at VX
      - high
@@ -78,10 +82,14 @@ The findings and their cover are listed in the following table.
      - VSH from a replica chain that tracks the HV NMOS, a standing
        bleed current, windows recomputed with body effect, and code 0 in
        the stress bench.
-     - Not covered yet. The mirror brings the stress rows at code 0, the
-       DNL and INL rows at ss_cold and a print of the shield source. See
-       also case 3 of section 2, which finds the replica chain itself
-       short of the window.
+     - In part. The shield rule sizes the replica chain, the shield and
+       the bleed so that the shield's source stays 0.1 V under the LV
+       rating at code 0 and VSH lands in its window at every corner.
+       test_lv_stack_top_ten_millivolts_either_side and
+       test_bias_points_against_a_second_simulation in
+       tests/test_sizing_rules.py cover it, the second against ngspice at
+       ss_cold and ff_hot. The mirror brings the stress rows at code 0, the
+       DNL and INL rows at ss_cold and a print of the shield source.
    * - 6
      - SKY130 regulator above its ceiling at ss_cold
      - medium
@@ -90,8 +98,14 @@ The findings and their cover are listed in the following table.
        a ceiling of 1.47 V.
      - Weak-inversion regulator with a wide LV cascode, and the ceiling
        asserted in the sizing code.
-     - Not covered yet. The sizing code brings a test of the ceiling at
-       ss_cold.
+     - Covered on the sizing. The regulator rule asserts the ceiling at
+       every corner, and it binds at ss_cold on both kits.
+       test_cascode_ceiling_ten_millivolts_either_side in
+       tests/test_sizing_rules.py moves the ceiling 10 mV past and inside
+       the cascode's gate at ss_cold, and
+       test_bias_points_against_a_second_simulation checks VX and the
+       cascode's gate against ngspice at ss_cold and ff_hot. The DNL and
+       INL rows at ss_cold come with the DAC schematic.
    * - 7
      - Noise guard lets NaN through
      - medium
@@ -109,10 +123,12 @@ The findings and their cover are listed in the following table.
        0.42 um minimum, so the fault crashes ngspice instead of failing
        DNL.
      - The SKY130 unit is at least 1.05 um wide.
-     - In part. The SKY130 unit is 2.0/4.0 um, so its weak copy is
-       0.8/4.0 um. The device tests draw a 0.8/4.0 um nfet_01v8 and the
-       device sweep passes DRC, LVS and extraction with it (section 3).
-       The fault itself, failing spec:dnl_low, comes with the DAC array.
+     - In part. The DAC rule starts the unit's width at 1.05 um on SKY130,
+       and test_sky130_unit_survives_the_weak_unit_fault in
+       tests/test_sizing_rules.py holds 40 % of the sized width to the
+       0.42 um minimum. The device sweep draws a 0.8/4.0 um nfet_01v8 and
+       passes DRC, LVS and extraction with it (section 3). The fault
+       itself, failing spec:dnl_low, comes with the DAC array.
    * - 9
      - Charge cross-check blind to solver error
      - medium
@@ -127,9 +143,12 @@ The findings and their cover are listed in the following table.
      - At 2 um2 per unit the output noise is about 273 nA, above the
        248 nA row, and the bias diode carries 96 % of the DAC's noise.
      - Units and bias diode of 8 um2 or more.
-     - In part. The unit source and the bias diode are 2.0/4.0 um (8 um2)
-       on both kits, from the sizing file. The noise row at all corners
-       comes with the DAC schematic.
+     - In part. The DAC rule sizes the unit and the bias diode from the
+       fitted flicker-noise coefficient as well as from matching, and
+       test_dac_unit_sigma_and_noise_by_hand and
+       test_noise_estimate_leaves_room_under_the_row in
+       tests/test_sizing_rules.py check the estimate by hand and against
+       the row. The noise row at all corners comes with the DAC schematic.
 
 2 Cases from the second review
 ==============================
@@ -156,14 +175,15 @@ will carry it. The cases are listed in the following table.
        section 4), so 2.40 % and 2.66 % per device. The DAC alone then
        spreads full scale by 2.44 % and 2.70 %, and the 5 % window is 2.05
        and 1.85 sigma, before the mirror input unit adds its own error.
-     - Not built yet, and listed in signoff/pending under the full_scale
-       rows. The DAC array and mirror carry a sampled full-scale row of the
-       project's own: I31 of the 40 DNL samples within 235.6 uA to
-       260.4 uA at every corner. The bias diode and the mirror input unit
-       are sized so that full scale spreads by at most a third of the 5 %
-       window (1.67 %). Because IREF is fixed at 0.5 uA, a larger diode is
-       built from units in series and in parallel, so that its W/L equals
-       the unit's.
+     - Sized, and listed in signoff/pending under full_scale_mismatch,
+       which the specification now holds. The sizing rules share a
+       full-scale spread of 1.25 % sigma at every corner between the
+       mirror and the DAC (doc/sizing.rst, section 4.1). A bias diode of
+       3 x 3 units in series and parallel, the first rule for this case,
+       missed the unit_ratio row by 2.8 % to 5.7 % on SKY130 and 5.8 % to
+       18.7 % on SG13G2, because its channel-length modulation differs from
+       a single unit's. The diode and the mirror input are therefore single
+       units, and a 16 um unit length buys the matching.
    * - 2
      - Code and lengths are not held for a round
      - No run. The state machine is not written. Writing code 1 during GAP
@@ -182,13 +202,14 @@ will carry it. The cases are listed in the following table.
        from an equal shield. VSH is 1.77 V, below the 2.2 V to 3.0 V
        window, and the LV cascode is left 3.9 mV of VDS. The hand value is
        0 V, because the shield and the replica drop the same VGS.
-     - Not built yet, and listed in signoff/pending under the full_scale
-       and DNL rows, which the mirror brings. The replica diode stands on
-       VX plus a defined VDS allowance for the LV cascode (for example a
-       replica of the LV cascode at its own current density), so that VSH
-       lands inside 2.2 V to 3.0 V on SKY130 and 1.6 V to 2.0 V on SG13G2
-       at every corner. The mirror cell's bench includes the real LV
-       cascode rather than an ideal input sink.
+     - Sized, and listed in signoff/pending under the full_scale and DNL
+       rows, which the mirror brings. The chain stands on a copy of the VX
+       device and an LV NMOS allowance diode whose VGS clears the LV
+       cascode's VDSAT by 50 mV at every corner; a replica of the LV
+       cascode itself gave too little on SG13G2 at ff_hot, where its VGS
+       fell 52 mV under its VDSAT. The window per corner and VSH are in
+       doc/sizing.rst, section 5. The mirror cell's bench includes the real
+       LV cascode rather than an ideal input sink.
 
 3 Device sweep
 ==============

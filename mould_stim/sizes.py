@@ -17,7 +17,31 @@ def path(kit):
 
 
 def load(kit, source=None):
-    """The sizing table of a kit: part -> {w, l, nf}."""
+    """The device table of a kit: part -> {w, l, nf}."""
+    table = read(kit, source)
+    parts = {}
+    for block, entries in table.items():
+        if block in ("kit", "currents"):
+            continue
+        if not isinstance(entries, dict):
+            raise SizesError(f"{source or path(kit)}: '{block}' is not a block of parts")
+        for part, size in entries.items():
+            parts[f"{block}.{part}"] = _size(source or path(kit), f"{block}.{part}", size)
+    return parts
+
+
+def currents(kit, source=None):
+    """The bias currents of a kit, uA."""
+    table = read(kit, source).get("currents")
+    if not isinstance(table, dict) or not table:
+        raise SizesError(f"{source or path(kit)} has no [currents]")
+    try:
+        return {name: float(value) for name, value in table.items()}
+    except (TypeError, ValueError):
+        raise SizesError(f"{source or path(kit)}: a current is not a number") from None
+
+
+def read(kit, source=None):
     source = Path(source) if source else path(kit)
     try:
         table = tomllib.loads(source.read_text())
@@ -27,20 +51,13 @@ def load(kit, source=None):
         raise SizesError(f"{source}: {error}") from None
     if table.get("kit") != kit.name:
         raise SizesError(f"{source} is for kit '{table.get('kit')}', not '{kit.name}'")
-
-    parts = {}
-    for block, entries in table.items():
-        if block == "kit":
-            continue
-        for part, size in entries.items():
-            parts[f"{block}.{part}"] = _size(source, f"{block}.{part}", size)
-    return parts
+    return table
 
 
 def _size(source, name, size):
     try:
         w, l, nf = float(size["w"]), float(size["l"]), int(size["nf"])
-    except (KeyError, TypeError, ValueError):
+    except (KeyError, TypeError, ValueError, AttributeError):
         raise SizesError(f"{source}: {name} needs numeric w, l and nf") from None
     if w <= 0 or l <= 0 or nf < 1:
         raise SizesError(f"{source}: {name} has w={w}, l={l}, nf={nf}")

@@ -23,10 +23,14 @@ def test_template_ports_match_the_layout_ports(name, cell):
 
 
 def test_sizes_reach_the_netlist_in_each_kits_form():
+    sky_unit = sizes.load(kits.get("sky130"))["dac.unit"]
     sky = netlist.render(kits.get("sky130"), "dac_unit")
-    assert "XSRC  tail  VB   VSS   VSS   sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1" in sky
+    assert (f"XSRC  tail  VB   VSS   VSS   sky130_fd_pr__nfet_01v8 "
+            f"w={sky_unit['w']:g} l={sky_unit['l']:g} nf=1") in sky
+    ihp_unit = sizes.load(kits.get("sg13g2"))["dac.unit"]
     ihp = netlist.render(kits.get("sg13g2"), "dac_unit")
-    assert "XSRC  tail  VB   VSS   VSS   sg13_lv_nmos w=2u l=4u ng=1" in ihp
+    assert (f"XSRC  tail  VB   VSS   VSS   sg13_lv_nmos "
+            f"w={ihp_unit['w']:g}u l={ihp_unit['l']:g}u ng=1") in ihp
 
 
 def test_unit_and_bias_share_their_switch():

@@ -9,16 +9,30 @@ from mould_stim import kits, sizes
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
 def test_committed_files_read(name):
-    parts = sizes.load(kits.get(name))
+    kit = kits.get(name)
+    parts = sizes.load(kit)
     unit = parts["dac.unit"]
     assert unit["w"] * unit["l"] >= 8.0
     assert parts["dac.bias"] == unit
+    assert sizes.currents(kit)["dac.unit"] == 0.5
 
 
 def test_sky130_unit_survives_the_weak_unit_fault():
     kit = kits.get("sky130")
     unit = sizes.load(kit)["dac.unit"]
     assert 0.4 * unit["w"] / unit["nf"] >= kit.rule("nfet_lv.wmin")
+
+
+def test_missing_or_garbled_currents_fail(tmp_path):
+    kit = kits.get("sky130")
+    bare = tmp_path / "bare.toml"
+    bare.write_text('kit = "sky130"\n[dac.unit]\nw = 2\nl = 4\nnf = 1\n')
+    with pytest.raises(sizes.SizesError, match="no \\[currents\\]"):
+        sizes.currents(kit, bare)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('kit = "sky130"\n[currents]\n"dac.unit" = "half"\n')
+    with pytest.raises(sizes.SizesError, match="not a number"):
+        sizes.currents(kit, garbled)
 
 
 def test_missing_file_fails(tmp_path):

@@ -95,6 +95,10 @@ RULES = {
     "nfet_lv.lmin":             0.13,
     "pfet_lv.wmin":             0.15,
     "pfet_lv.lmin":             0.13,
+    "nfet_hv.wmin":             0.30,
+    "nfet_hv.lmin":             0.45,
+    "pfet_hv.wmin":             0.30,
+    "pfet_hv.lmin":             0.40,
 }
 
 # ============================================================================

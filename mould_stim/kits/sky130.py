@@ -117,6 +117,10 @@ RULES = {
     "nfet_lv.lmin":             0.15,
     "pfet_lv.wmin":             0.42,
     "pfet_lv.lmin":             0.15,
+    "nfet_hv.wmin":             0.42,
+    "nfet_hv.lmin":             0.50,
+    "pfet_hv.wmin":             0.42,
+    "pfet_hv.lmin":             0.50,
 }
 
 # ============================================================================

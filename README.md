@@ -26,6 +26,16 @@ The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
 of `signoff run` compares them with the copies in build/.
 
+Every device size comes from the sizing code in mould_stim.sizing, in two
+steps whose outputs are committed. `make tables` sweeps the eight devices of
+both kits in ngspice and runs their Pelgrom and noise studies, writing
+design/KIT/tables/ (minutes, so not part of `make check`). `make sizes`
+applies the sizing rules to those tables and to design/targets.toml, and
+writes design/KIT/sizes.toml and the budget report doc/sizing/KIT.rst; run
+`make cells` after it. The tests rerun `make sizes` into a scratch folder
+and compare both files with the committed ones. doc/sizing.rst describes
+the rules.
+
 ## 2 Tools
 
 The project needs the following tools on the machine.
@@ -56,18 +66,20 @@ The folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | mould_stim/ | the library: kits, devices, router, blocks, netlist templates, build |
-| design/KIT/ | sizing and device-sweep files, read by both the layout and the netlist code |
+| design/ | targets of the sizing rules; per kit, device tables, the generated sizing file and the device-sweep file |
 | cells/KIT/ | schematic netlists, generated from the templates |
 | benches/ | ngspice decks, shared by both kits |
 | signoff/ | configurations, the copied locked limits, pending |
 | tests/ | pytest |
-| doc/ | design review, reports and studies |
+| doc/ | design review, sizing, reports and studies |
 
 ## 4 Status
 
+The sizing code sizes every part of the core on both kits (doc/sizing.rst).
 The DAC unit source (dac_unit) and the bias diode (dac_bias) are drawn on
-both kits, and pass drc, lvs and pex in `signoff run signoff/stim_sky130.toml`
-and `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
+both kits at those sizes, and pass drc, lvs and pex in
+`signoff run signoff/stim_sky130.toml` and
+`signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
 doc/reports/unit.rst. The device sweep of the primitive library passes the
 same checks in the two prims configurations. Every other row, cell and fault
 of the core stands in signoff/pending, and doc/design_review.rst says what
