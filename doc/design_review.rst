@@ -88,7 +88,7 @@ The findings and their cover are listed in the following table.
        test_lv_stack_top_ten_millivolts_either_side and
        test_bias_points_against_a_second_simulation in
        tests/test_sizing_rules.py cover it, the second against ngspice at
-       ss_cold and ff_hot. The mirror brings the stress rows at code 0, the
+       every corner. The mirror brings the stress rows at code 0, the
        DNL and INL rows at ss_cold and a print of the shield source.
    * - 6
      - SKY130 regulator above its ceiling at ss_cold
@@ -104,7 +104,7 @@ The findings and their cover are listed in the following table.
        tests/test_sizing_rules.py moves the ceiling 10 mV past and inside
        the cascode's gate at ss_cold, and
        test_bias_points_against_a_second_simulation checks VX and the
-       cascode's gate against ngspice at ss_cold and ff_hot. The DNL and
+       cascode's gate against ngspice at every corner. The DNL and
        INL rows at ss_cold come with the DAC schematic.
    * - 7
      - Noise guard lets NaN through

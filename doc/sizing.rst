@@ -20,9 +20,8 @@ Command          Writes                                      From
 ``make cells``   cells/KIT/\*.spice                          the sizing files
 ===============  ==========================================  ==============================
 
-``make tables`` runs about 60 ngspice decks per kit, one thread each, spread
-over the cores, and takes 3 minutes on SG13G2 and 7 on SKY130 on an 8-core
-machine. It is not part of ``make check``. ``make sizes`` takes seconds, and
+``make tables`` runs 108 ngspice decks per kit, one thread each, spread
+over the cores, and took 6 minutes for both kits on an 8-core machine. It is not part of ``make check``. ``make sizes`` takes seconds, and
 the test suite reruns it into a scratch folder and compares both files with
 the committed ones. The limits that the rules size against are read from
 signoff/stim_KIT.limits.toml, the VX window from the unit_ratio row of
@@ -54,12 +53,14 @@ nfet_hv  SG13G2  0.5, 1, 2     0, 0.8, 1.6, 2.8      1.65
 pfet_hv  SG13G2  0.5, 1, 2     0, 0.4, 0.8           1.65
 =======  ======  ============  ====================  ========
 
-The columns of ROLE.csv are the corner, length, body bias, current density,
-VGS, threshold, gm/ID, gds/ID and the model's VDSAT. ROLE_triode.csv holds the
-on-resistance times width at 50 mV of drain voltage and the shortest length,
-for gate drives in 0.1 V steps, which the switch rules read. The rules
-interpolate in the logarithm of the density and linearly in body bias, use
-only tabled lengths, and refuse a point outside the table.
+Every swept device is one finger 4 um wide. The columns of ROLE.csv are the
+corner, length, body bias, current density, VGS, threshold, gm/ID, gds/ID and
+the model's VDSAT. ROLE_triode.csv holds the on-resistance times width for
+gate drives in 0.1 V steps, at the shortest length and at 0.5 um, at 0 V and
+0.65 V of body bias (a top switch's source under VDDH), and at 50 mV (a
+steering switch) and 200 mV (the bridge's drop shares) of drain voltage. The
+rules interpolate in the logarithm of the density and linearly in body bias,
+use only tabled lengths, and refuse a point outside the table.
 
 The compact models report a weak-inversion VDSAT of 40 mV and less, while the
 drain current still moves with VDS up to about four thermal voltages. The
@@ -233,11 +234,46 @@ corner, with its bound.
 
 .. include:: sizing/sg13g2.rst
 
-6 What the rules leave out
-==========================
+6 Accuracy and what the rules leave out
+=======================================
+
+The tables are taken from 4 um wide devices at one drain voltage, and the
+sized devices are neither. Two tests of tests/test_sizing_rules.py
+(test_bias_points_against_a_second_simulation and
+test_switch_and_mirror_points_against_a_second_simulation) simulate the sized
+devices at their bias points at all five corners and compare every kind of
+figure the rules report with the rules' own value. The largest differences
+over the corners are listed in the following table.
+
+=============================  =============  ===============
+Figure                         SKY130         SG13G2
+=============================  =============  ===============
+VX                             3 mV           13 mV
+LV cascode gate                6 mV           19 mV
+VSH                            31 mV          27 mV
+LV stack top at code 0         12 mV          21 mV
+mirror input VSD               77 mV          23 mV
+bridge switch drops            8 %            4 %
+dump node                      22 mV          16 mV
+level-shifter current ratio    10 %           8 %
+steering switch drop           20 %           15 %
+=============================  =============  ===============
+
+The input VSD on SKY130 reads high because the input cascode's bias diode
+(1.1 um wide) falls in another width bin of the kit's models than the
+tables' devices. A bias diode at least 4 um wide found no setting within
+eight copies of IREF that centres the input, so the difference is carried
+by the VSD window, whose lower end stays above the unit's VDSAT at every
+corner in the simulation too. Bias, reference and replica devices are at
+least 1 um wide for the same reason.
+
+The DAC unit's mismatch from the rule agrees with ``signoff``'s own Monte
+Carlo runs of the unit bench within 13 % (doc/reports/unit.rst).
 
 The rules read operating points off tables, so they do not see loop gain,
 stability, settling or the switching transients, which the schematic benches
 of the core judge. Offsets of the regulation amplifiers, the steering
-switches' leakage and the shield's DIBL are left to the benches. The MiM
-overshoot capacitors and the state machine's drive are not sized here.
+switches' leakage and the shield's DIBL are left to the benches. The sizing
+file gives each device as one finger, and the layout splits wide devices
+into fingers. The MiM overshoot capacitors and the state machine's drive are
+not sized here.

@@ -14,6 +14,7 @@ from mould_stim.sizing import SizingError, report, rules, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 DESIGNS = {}
 
 
@@ -308,9 +309,9 @@ def printed(log, name):
 
 
 @pytest.mark.parametrize("name", KITS)
-@pytest.mark.parametrize("corner_name", ["ss_cold", "ff_hot"])
+@pytest.mark.parametrize("corner_name", CORNERS)
 def test_bias_points_against_a_second_simulation(name, corner_name, tmp_path):
-    """Findings 5 and 6 at their binding corners: VX, the cascode gate, VSH, the stack top."""
+    """Findings 5 and 6 at every corner: VX, the cascode gate, VSH, the stack top."""
     kit = kits.get(name)
     found = design(name)
     corner = next(c for c in found.context.corners if c.name == corner_name)
@@ -436,7 +437,7 @@ def switch_deck(kit, found, corner):
 
 
 @pytest.mark.parametrize("name", KITS)
-@pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ss_cold"])
+@pytest.mark.parametrize("corner_name", CORNERS)
 def test_switch_and_mirror_points_against_a_second_simulation(name, corner_name, tmp_path):
     kit = kits.get(name)
     found = design(name)

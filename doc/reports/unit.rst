@@ -34,19 +34,19 @@ both        VSS       ground and substrate
 2 Sizes
 =======
 
-The sizes come from design/KIT/sizes.toml. That file is written by hand from
-section 3.2 of the mould-stim architecture until the sizing code writes it:
-the unit and the diode carry 8 um2 of gate each, which noise sets, and the
-SKY130 unit is wider than 1.05 um, so a copy cut to 40 % of its width is
-still a legal device. The sizes are listed in the following table (W/L in
-um, one finger each).
+The sizes come from design/KIT/sizes.toml, which ``make sizes`` writes from
+the device tables (doc/sizing.rst). The unit and the diode share one
+geometry, set by matching, by the full-scale spread and by noise at a length
+of 16 um. The SKY130 unit is 1.05 um wide, the least for which a copy cut to
+40 % of its width is still a legal device. The sizes are listed in the
+following table (W/L in um, one finger each).
 
 ==================  ==============  ==============
 Device              SKY130          SG13G2
 ==================  ==============  ==============
-unit source         2.0/4.0         2.0/4.0
-bias diode          2.0/4.0         2.0/4.0
-steering switches   1.0/0.5         1.0/0.5
+unit source         1.05/16         2.05/16
+bias diode          1.05/16         2.05/16
+steering switches   0.45/0.5        1.15/0.5
 inverter NMOS       0.42/0.15       0.60/0.13
 inverter PMOS       0.84/0.15       1.20/0.13
 ==================  ==============  ==============
@@ -89,35 +89,37 @@ The worst values are listed in the following table.
 ==========  ==========================  ==========================
 Row         SKY130                      SG13G2
 ==========  ==========================  ==========================
-unit_ratio  0.0050 % (ff_hot, 0.30 V)   0.0202 % (ff_cold, 0.25 V)
-unit_off    0.0027 % (ss_hot, 0.60 V)   0.0080 % (ff_hot, 0.25 V)
-unit_match  3.09 %                      3.64 %
+unit_ratio  0.0077 % (ff_hot, 0.30 V)   0.0079 % (ff_cold, 0.25 V)
+unit_off    0.0016 % (ss_hot, 0.60 V)   0.0032 % (ff_hot, 0.25 V)
+unit_match  0.99 %                      1.27 %
 ==========  ==========================  ==========================
 
-The ratio error is the ideal amplifier's own offset of 0.1 mV to 0.5 mV at
-XD, so it shows only that the drawn unit and diode are alike after
-extraction. The off current at 125 C is junction leakage of the output
-switch's drain, which the extracted diffusion areas bring in.
+The ratio error is the ideal amplifier's own offset at XD, so it shows only
+that the drawn unit and diode are alike after extraction. The off current at
+125 C is junction leakage of the output switch's drain, which the extracted
+diffusion areas bring in.
 
 A sigma estimated from 40 samples spreads by about 11 %, so the mismatch
 figure was also taken from 300 samples on the schematic, with the commands
 below. Extraction renumbers the devices, so the extracted and schematic runs
-draw different samples. The mismatch figures are listed in the following
-table.
+draw different samples. The sizing rule's own estimate is the unit's current
+sigma at tt from doc/sizing.rst, times the square root of 2 for the unit
+against the diode. The mismatch figures are listed in the following table.
 
 =================================  ==========  ==========
 Run                                SKY130      SG13G2
 =================================  ==========  ==========
-extracted, 40 samples (the row)    3.09 %      3.64 %
-schematic, 40 samples              4.04 %      3.65 %
-schematic, 300 samples             3.40 %      3.76 %
+extracted, 40 samples (the row)    0.99 %      1.27 %
+schematic, 300 samples             1.08 %      1.20 %
+sizing rule, from the tables       0.95 %      1.20 %
 =================================  ==========  ==========
 
 The schematic runs were ``signoff sim signoff/stim_sky130.toml unit
---schematic --samples N --corner tt --at vx=0.45`` and ``signoff sim
-signoff/stim_sg13g2.toml unit --schematic --samples N --corner tt --at
-vx=0.35``. The 300-sample figures put each device at 2.40 % (SKY130) and
-2.66 % (SG13G2), inside the 3 % target.
+--schematic --samples 300 --corner tt --at vx=0.45`` and ``signoff sim
+signoff/stim_sg13g2.toml unit --schematic --samples 300 --corner tt --at
+vx=0.35``. On SKY130 the rule reads 13 % under the 300-sample figure. Its
+coefficient comes from pairs at 0.9 V of drain voltage, where the unit bench
+holds the drains at VX.
 
-The cell areas from the same runs are 86.99 um2 (dac_unit) and 37.90 um2
-(dac_bias) on SKY130, and 87.17 um2 and 38.05 um2 on SG13G2.
+The cell areas from the same runs are 131.66 um2 (dac_unit) and 74.56 um2
+(dac_bias) on SKY130, and 160.02 um2 and 95.82 um2 on SG13G2.
