@@ -145,10 +145,10 @@ The findings and their cover are listed in the following table.
      - Units and bias diode of 8 um2 or more.
      - In part. The DAC rule sizes the unit and the bias diode from the
        fitted flicker-noise coefficient as well as from matching, and
-       test_dac_unit_sigma_and_noise_by_hand and
-       test_noise_estimate_leaves_room_under_the_row in
-       tests/test_sizing_rules.py check the estimate by hand and against
-       the row. The noise row at all corners comes with the DAC schematic.
+       test_dac_unit_sigma_and_noise_by_hand in tests/test_sizing_rules.py
+       recomputes the unit's sigma and the DAC's noise from the committed
+       coefficient rows. The noise row at all corners comes with the DAC
+       schematic.
 
 2 Cases from the second review
 ==============================

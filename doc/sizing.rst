@@ -21,9 +21,10 @@ Command          Writes                                      From
 ===============  ==========================================  ==============================
 
 ``make tables`` runs 108 ngspice decks per kit, one thread each, spread
-over the cores, and took 6 minutes for both kits on an 8-core machine. It is not part of ``make check``. ``make sizes`` takes seconds, and
-the test suite reruns it into a scratch folder and compares both files with
-the committed ones. The limits that the rules size against are read from
+over the cores, and took 6 minutes for both kits on an 8-core machine. It is
+not part of ``make check``. ``make sizes`` takes seconds, and the test suite
+reruns it into a scratch folder and compares both files with the committed
+ones. The limits that the rules size against are read from
 signoff/stim_KIT.limits.toml, the VX window from the unit_ratio row of
 signoff/stim_KIT.toml, and the design choices (budget shares, margins,
 topologies) from design/targets.toml.
@@ -94,21 +95,23 @@ the measured sigma of the gate voltage, of the current or of the noise lands
 more than 20 % from the fit there. The study plan is given in the following
 table.
 
-=======  ==================  =========================  ============
-Device   Geometries (um)     Study density              Corners
-=======  ==================  =========================  ============
-nfet_lv  2, 8 and 4 by 16    0.25 uA/um (the DAC unit)  all five
-pfet_lv  2, 8 and 4 by 4     0.25 uA/um                 all five
-nfet_hv  4, 16 and 8 by 2    1 uA/um                    all five
-pfet_hv  10, 40 and 20 by 4  1.5 uA/um (the mirror)     all five
-         (SKY130), by 2
+=======  ====================================  ==============
+Device   Widths by length (um)                 Study density
+=======  ====================================  ==============
+nfet_lv  2, 8 and 4 by 16                      0.25 uA/um
+pfet_lv  2, 8 and 4 by 4                       0.25 uA/um
+nfet_hv  4, 16 and 8 by 2                      1 uA/um
+pfet_hv  10, 40 and 20 by 4 (SKY130), by 2     1.5 uA/um
          (SG13G2)
-=======  ==================  =========================  ============
+=======  ====================================  ==============
 
-The check geometry runs at tt only. The rules scale a device's current
-mismatch from the study density to its own by the ratio of gm/ID. The test
-suite repeats the comparison at the sized DAC unit with 100 fresh pairs and a
-seed of its own (tests/test_sizing_studies.py).
+The fit and wide geometries run at every corner, the check at tt only. The
+rules scale a device's current mismatch from the study density to its own
+by the ratio of gm/ID. They take the gate-referred noise as it was measured
+at the study density, and the noise row of the schematic bench judges it at
+the real bias. The test suite repeats the mismatch comparison at the sized
+DAC unit with 100 fresh pairs and a seed of its own
+(tests/test_sizing_studies.py).
 
 4 Rules
 =======
@@ -147,13 +150,14 @@ cannot meet, instead of returning a size that misses.
 
 The unit source and the bias diode share one geometry at the study length of
 16 um. The width is the narrowest that holds, at every corner, the unit's
-current sigma to 2.5 % (3 % is the plan's target, and the lower figure keeps
-the unit_match row clear of the spread of its 40-sample estimate), the DAC's
-full-scale spread (the diode's error plus the mean of 31 units) to its share,
-and the DAC's output noise to what the mirror leaves of 90 % of the noise row.
-The diode's noise reaches all 31 units, so the DAC's noise at code 31 is the
-unit's times the square root of 31 + 31^2. On SKY130 the unit is at least
-1.05 um wide, so the weak-unit fault still draws a legal device.
+current sigma to 2.5 % (below the 3 % of the mould-stim architecture,
+section 3.6, so that the unit_match row stays clear of the spread of its
+40-sample estimate), the DAC's full-scale spread (the diode's error plus the
+mean of 31 units) to its share, and the DAC's output noise to what the
+mirror leaves of 90 % of the noise row. The diode's noise reaches all 31
+units, so the DAC's noise at code 31 is the unit's times the square root of
+31 + 31^2. On SKY130 the unit is at least 1.05 um wide, so the weak-unit
+fault still draws a legal device.
 
 A bias diode of 3 by 3 units in series and parallel was tried first, to
 average its mismatch. Its channel-length modulation differs from a single
@@ -165,16 +169,17 @@ diode is one unit, and the length, not a composite, buys the matching.
 ----------
 
 The mirror has 17 equal HV PMOS units, one input and 16 outputs. The unit's
-VDSAT must stay 0.1 V under its 0.30 V share of the drop row at every corner,
-which sets its width where matching does not. One cascode unit serves each
-output unit and the input. The input unit's gate is taken from its cascode's
-drain, and the input cascode's gate from an HV PMOS diode at a few unit
-copies of IREF, chosen so that the input sits at 0.30 V at tt with the least
-spread over the corners. A five-transistor OTA with an HV NMOS pair holds the
+VDSAT must stay 0.1 V under its 0.30 V share of the drop row at every
+corner, which sets its width where matching does not. One cascode unit
+serves each output unit and the input. The input unit's gate is taken from
+its cascode's drain, and the input cascode's gate from an HV PMOS diode at a
+few unit copies of IREF, chosen so that the input sits at 0.30 V at tt with
+the least spread over the corners. On SKY130 that diode is at least 4 um
+wide (section 6). A five-transistor OTA with an HV NMOS pair holds the
 output units' drain at the input's, so the input and the outputs share one
-VSD (finding 1). Its inputs pass through two HV NMOS source followers, because
-on SG13G2 the output cascode's gate lies below the common source of an HV
-NMOS pair fed straight from the units' drains.
+VSD (finding 1). Its inputs pass through two HV NMOS source followers,
+because on SG13G2 the output cascode's gate lies below the common source of
+an HV NMOS pair fed straight from the units' drains.
 
 4.4 Regulated cascode and regulator
 -----------------------------------
@@ -201,16 +206,23 @@ plus the allowance at code 31. The allowance diode is the one whose VGS
 clears the LV cascode's VDSAT by 50 mV at every corner with the lowest top
 (second review, case 3). The shield is the narrowest device, and the bleed
 the smallest of 20 nA to 200 nA, for which the shield's source at code 0
-stays 0.1 V under the LV rating at every corner (finding 5). The report
-gives VSH against its window per corner, the window being set by the LV
-cascode's saturation at code 31 and by the LV rating at code 0.
+stays 0.1 V under the LV rating at every corner (finding 5). The bleed is a
+long copy of the unit source at the minimum width, scaled by W/L off the
+tabled lengths, so the code-0 check takes only half its nominal current. The
+bleed reaches the electrode through the mirror, and 16 times the bleed may
+take at most 1 % of full scale. The report gives VSH against its window per
+corner, the window being set by the LV cascode's saturation at code 31 and
+by the LV rating at code 0.
 
 4.6 Bridge, dump path and level shifters
 ----------------------------------------
 
 The top switch gets the 0.15 V drop share at 248 uA with its source at VDDH
 less the mirror's shares and its n-well at VDDH, the bottom switch gets 0.20 V
-with its gate at VDDH. The dump switch equals a top switch, and its HV NMOS
+with its gate at VDDH. The whole full-scale path (the drop row's 1.0 V, the
+load at the end of a phase, 1.166 V on RS and 0.150 V on CDL, and the bottom
+switch) must fit under VDDH at every corner, and leaves 0.48 V on SG13G2 at
+the slow corners. The dump switch equals a top switch, and its HV NMOS
 diode load sits at the electrode's full-scale voltage of RS x 248 uA at tt.
 The level shifters' HV NMOS pull-downs, driven from VDDL, must sink three
 times the current of the cross-coupled HV PMOS pull-ups at VSG = VDDH at
@@ -251,21 +263,20 @@ Figure                         SKY130         SG13G2
 VX                             3 mV           13 mV
 LV cascode gate                6 mV           19 mV
 VSH                            31 mV          27 mV
-LV stack top at code 0         12 mV          21 mV
-mirror input VSD               77 mV          23 mV
+LV stack top at code 0         10 mV          21 mV
+mirror input VSD               34 mV          23 mV
 bridge switch drops            8 %            4 %
 dump node                      22 mV          16 mV
 level-shifter current ratio    10 %           8 %
 steering switch drop           20 %           15 %
 =============================  =============  ===============
 
-The input VSD on SKY130 reads high because the input cascode's bias diode
-(1.1 um wide) falls in another width bin of the kit's models than the
-tables' devices. A bias diode at least 4 um wide found no setting within
-eight copies of IREF that centres the input, so the difference is carried
-by the VSD window, whose lower end stays above the unit's VDSAT at every
-corner in the simulation too. Bias, reference and replica devices are at
-least 1 um wide for the same reason.
+The simulated input VSD also stays inside the bounds that the rule holds it
+to, at every corner of both kits. With a bias diode 1.1 um wide, a first
+SKY130 sizing read 77 mV high, because so narrow a device falls in another
+width bin of the kit's models than the tables' 4 um devices. The SKY130
+bias diode is therefore at least 4 um wide, on eleven copies of IREF, and
+bias, reference and replica devices elsewhere are at least 1 um wide.
 
 The DAC unit's mismatch from the rule agrees with ``signoff``'s own Monte
 Carlo runs of the unit bench within 13 % (doc/reports/unit.rst).

@@ -56,9 +56,11 @@ def read(kit, source=None):
 
 def _size(source, name, size):
     try:
-        w, l, nf = float(size["w"]), float(size["l"]), int(size["nf"])
+        w, l, nf = float(size["w"]), float(size["l"]), size["nf"]
     except (KeyError, TypeError, ValueError, AttributeError):
         raise SizesError(f"{source}: {name} needs numeric w, l and nf") from None
+    if not isinstance(nf, int) or isinstance(nf, bool):
+        raise SizesError(f"{source}: {name} has nf={nf!r}, not a whole number")
     if w <= 0 or l <= 0 or nf < 1:
         raise SizesError(f"{source}: {name} has w={w}, l={l}, nf={nf}")
     return {"w": w, "l": l, "nf": nf}

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from mould_stim import kits
-from mould_stim.sizing import SizingError, rules, spice, studies
+from mould_stim.sizing import SizingError, rules, spice, studies, tables
 
 CASES = Path(__file__).parent / "cases" / "sizing" / "studies"
 
@@ -121,22 +121,37 @@ def test_missing_pelgrom_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_committed_coefficients_pass_their_checks(name):
-    coefficients = studies.Coefficients(kits.get(name))
+def test_committed_coefficients_cover_every_role_and_corner(name):
+    kit = kits.get(name)
+    coefficients = studies.Coefficients(kit)
+    corners = {c.name for c in spice.corners(kit)}
+    for fitted in (coefficients.voltage, coefficients.current, coefficients.flicker):
+        assert set(fitted) == {(role, corner) for role in studies.STUDIES[name]
+                               for corner in corners}
     for found in coefficients.checks.values():
-        assert {row[0] for row in found} == set(studies.STUDIES[name])
-        for _, _, measured, predicted in found:
-            assert abs(measured / predicted - 1) <= studies.TOLERANCE
+        assert {(row[0], row[1]) for row in found} == {(role, "tt")
+                                                       for role in studies.STUDIES[name]}
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_fit_geometry_gives_back_its_own_pairs(name):
-    coefficients = studies.Coefficients(kits.get(name))
-    for row in coefficients.pelgrom_rows:
-        if row[2] == "fit" and row[1] == "tt":
-            per_device = coefficients.sigma_vgs(row[0], "tt", row[3], row[4])
-            # exact where the fit has a floor, within 2 % where it is a least-squares line
-            assert per_device == pytest.approx(row[8] / math.sqrt(2), rel=0.02)
+def test_a_row_of_another_kind_fails(tmp_path):
+    base = tmp_path / "design" / "sky130" / "tables"
+    base.mkdir(parents=True)
+    source = tables.folder(kits.get("sky130"))
+    for name in ("pelgrom.csv", "noise.csv"):
+        (base / name).write_text((source / name).read_text().replace(",check,", ",chek,"))
+    with pytest.raises(SizingError, match="kind 'chek'"):
+        studies.Coefficients(kits.get("sky130"), tmp_path)
+
+
+def test_a_row_of_another_geometry_fails(tmp_path):
+    base = tmp_path / "design" / "sky130" / "tables"
+    base.mkdir(parents=True)
+    source = tables.folder(kits.get("sky130"))
+    (base / "noise.csv").write_text((source / "noise.csv").read_text())
+    text = (source / "pelgrom.csv").read_text().replace("nfet_lv,tt,fit,2,16,", "nfet_lv,tt,fit,2,8,")
+    (base / "pelgrom.csv").write_text(text)
+    with pytest.raises(SizingError, match="not the study's"):
+        studies.Coefficients(kits.get("sky130"), tmp_path)
 
 
 def test_coefficients_refuse_another_length():

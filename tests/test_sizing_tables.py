@@ -168,3 +168,32 @@ def test_committed_table_equals_a_fresh_sweep(name, tmp_path):
     for fresh, kept in zip(rows, committed):
         assert fresh[0] == kept[0]
         assert np.allclose(fresh[1:], kept[1:], rtol=1e-4, atol=1e-9)
+    kept_triode = [row for row in tables.read_csv(tables.folder(kit) / "nfet_lv_triode.csv",
+                                                  tables.TRIODE_COLUMNS) if row[0] == corner.name]
+    assert len(triode) == len(kept_triode)
+    for fresh, kept in zip(triode, kept_triode):
+        assert np.allclose(fresh[1:], kept[1:], rtol=1e-4)
+
+
+def test_a_missing_curve_fails(tmp_path):
+    base = tmp_path / "design" / "sky130" / "tables"
+    base.mkdir(parents=True)
+    text = (CASES / "handmade/design/sky130/tables/nfet_lv.csv").read_text()
+    (base / "nfet_lv.csv").write_text(text + "ss_cold,1,0,1e-07,0.5,0.6,20,0.1,0.1\n"
+                                             "ss_cold,1,0,1e-06,0.6,0.6,10,0.1,0.2\n")
+    (base / "nfet_lv_triode.csv").write_text(
+        (CASES / "handmade/design/sky130/tables/nfet_lv_triode.csv").read_text())
+    with pytest.raises(SizingError, match="no curve at ss_cold"):
+        tables.Table(kits.get("sky130"), "nfet_lv", root=tmp_path)
+
+
+def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SizingError, match="not on the path"):
+        spice.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_models_without_pdk_root_fail(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizingError, match="PDK_ROOT"):
+        spice.model_lines(kits.get("sky130"), "tt")

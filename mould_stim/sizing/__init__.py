@@ -5,3 +5,7 @@
 
 class SizingError(ValueError):
     pass
+
+
+class RangeError(SizingError):
+    """A look-up outside what a table covers; a width search takes it as a miss."""

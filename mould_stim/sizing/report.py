@@ -2,7 +2,7 @@
 # sizing/report.py    budget tables of one kit, for doc/sizing.rst
 # ----------------------------------------------------------------------------
 
-from . import SizingError, studies
+from . import studies
 
 COMMAND = "make sizes"
 
@@ -61,24 +61,21 @@ def budget(design, ctx):
                      " / ".join(f"{c[2] / c[3]:.2f}" for c in checks.values())])
     out += [heading(f"{kit}: device coefficients at {typical}", "~"), "",
             "The mismatch of a pair is sigma^2 = A^2 / (W L) + B^2, fitted at two widths of "
-            "one length and checked at a third width; the last column gives measured over "
-            "predicted at the check for the gate voltage, the current and the noise.", "",
+            "one length and checked at a third width. The coefficients are listed in the "
+            "following table, whose last column gives measured over predicted at the check "
+            "for the gate voltage, the current and the noise.", "",
             table(["device", "l um", "uA/um", "A_VT mV um", "B_VT mV", "A_I % um", "B_I %",
                    "noise uV um", "check"], rows), ""]
 
-    # thresholds, as the plan's budget gives them
+    # thresholds at the W/L and current the architecture's budget uses
     rows = []
     for role in studies.STUDIES[kit]:
-        values = []
-        for name in names:
-            try:
-                values.append(ctx.table(role).at(name, 1.0, 200e-9 / 3.0)["vgs"])
-            except SizingError:
-                values.append(None)
-        known = [v for v in values if v is not None]
+        values = [ctx.table(role).at(name, 1.0, 200e-9 / 3.0)["vgs"] for name in names]
         rows.append([role] + [number(v, "V") for v in values]
-                    + [f"{min(known):.2f} to {max(known):.2f}"])
+                    + [f"{min(values):.2f} to {max(values):.2f}"])
     out += [heading(f"{kit}: gate voltage at 200 nA, W/L 3, l 1 um", "~"), "",
+            "The gate voltage of each device at 200 nA and W/L 3 is listed in the following "
+            "table, for comparison with the threshold ranges of the architecture's budget.", "",
             table(["device"] + names + ["range"], rows), ""]
 
     # every check of every rule
@@ -96,30 +93,38 @@ def budget(design, ctx):
                 continue
             first = next(iter(by_corner.values()))
             if "all" in by_corner:
-                values = [number(by_corner["all"].value, unit)] + [""] * (len(names) - 1)
+                values = [number(by_corner["all"].value, unit)] * len(names)
             else:
                 values = [number(by_corner[name].value, unit) if name in by_corner else "-"
                           for name in names]
             bound = []
             if first.low is not None:
-                low = ({c: by_corner[c].low for c in by_corner})
-                bound.append(">= " + spread(low.values(), unit))
+                bound.append(">= " + spread([c.low for c in by_corner.values()], unit))
             if first.high is not None:
-                high = ({c: by_corner[c].high for c in by_corner})
-                bound.append("<= " + spread(high.values(), unit))
+                bound.append("<= " + spread([c.high for c in by_corner.values()], unit))
             rows.append([quantity, unit or "-", ", ".join(bound)] + values)
         out += [heading(f"{kit}: {rule}", "~"), "",
+                f"The checks of the {rule} rule are listed in the following table; a check "
+                "that does not depend on the corner gives one value in every column.", "",
                 table(["quantity", "unit", "bound"] + names, rows), ""]
         for note in design.notes.get(rule, []):
             out += [note[0].upper() + note[1:] + ".", ""]
 
-    # parts and currents
+    # figures, parts and currents
+    if design.figures:
+        rows = [[name, number(value, unit), unit] for name, (value, unit) in design.figures.items()]
+        out += [heading(f"{kit}: figures", "~"), "",
+                "The figures below are reported, not bounded.", "",
+                table(["figure", "value", "unit"], rows), ""]
     rows = [[name, device.role, f"{device.w:g}", f"{device.l:g}"]
             for name, device in design.parts.items()]
     out += [heading(f"{kit}: parts", "~"), "",
+            "The parts are listed in the following table, each as one finger.", "",
             table(["part", "device", "w um", "l um"], rows), ""]
     rows = [[name, f"{value:.4g}"] for name, value in design.currents.items()]
-    out += [heading(f"{kit}: bias currents", "~"), "", table(["current", "uA"], rows), ""]
+    out += [heading(f"{kit}: bias currents", "~"), "",
+            "The bias currents are listed in the following table.", "",
+            table(["current", "uA"], rows), ""]
     return "\n".join(out)
 
 

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import SizingError, spice, studies, tables
+from . import RangeError, SizingError, spice, studies, tables
 
 GENERATOR = "mould_stim.sizing.rules (make sizes)"
 
@@ -42,6 +41,7 @@ class Design:
     currents: dict = field(default_factory=dict)    # name -> uA
     checks: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)       # rule -> [text]
+    figures: dict = field(default_factory=dict)     # name -> (value, unit), report only
     context: object = None
 
     def check(self, rule, corner, quantity, value, low=None, high=None, unit="V"):
@@ -113,32 +113,18 @@ class Context:
 
 
 def load_targets(root=spice.ROOT):
-    source = Path(root) / "design" / "targets.toml"
-    try:
-        return tomllib.loads(source.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"no targets file {source}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{source}: {error}") from None
+    return spice.read_toml(Path(root) / "design" / "targets.toml")
 
 
 def load_limits(kit, root=spice.ROOT):
-    source = Path(root) / "signoff" / f"stim_{kit.name}.limits.toml"
-    try:
-        spec = tomllib.loads(source.read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{source}: {error}") from None
+    spec = spice.read_toml(Path(root) / "signoff" / f"stim_{kit.name}.limits.toml")
     return {row["name"]: row for row in spec.get("spec", [])}
 
 
 def load_vx_window(kit, root=spice.ROOT):
     """Both ends of VX at which the unit rows judge the unit cells."""
     source = Path(root) / "signoff" / f"stim_{kit.name}.toml"
-    try:
-        config = tomllib.loads(source.read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{source}: {error}") from None
-    for row in config.get("spec", []):
+    for row in spice.read_toml(source).get("spec", []):
         if row.get("name") == "unit_ratio":
             ends = row.get("at", {}).get("vx")
             if isinstance(ends, list) and len(ends) == 2:
@@ -154,8 +140,47 @@ def widths(start, step, stop):
         value += step
 
 
+def first(candidates, test):
+    """The first candidate that passes; one outside a table counts as failing."""
+    for value in candidates:
+        try:
+            if test(value):
+                return value
+        except RangeError:
+            continue
+    return None
+
+
+def narrowest(candidates, test):
+    """The first candidate that passes, for a test that once passed keeps passing.
+
+    A width whose density falls outside a table counts as failing.
+    """
+    def passes(value):
+        try:
+            return test(value)
+        except RangeError:
+            return False
+
+    low, high = 0, len(candidates) - 1
+    if high < 0 or not passes(candidates[high]):
+        return None
+    while low < high:
+        middle = (low + high) // 2
+        if passes(candidates[middle]):
+            high = middle
+        else:
+            low = middle + 1
+    return candidates[low]
+
+
 def full_scale_ua(ctx):
     return 0.5 * (ctx.limit("full_scale", "min") + ctx.limit("full_scale", "max"))
+
+
+def dac_full_scale(ctx):
+    """A: the DAC's output at code 31, which the LV cascode and the shield carry."""
+    return int(ctx.target("dac", "units")) * ctx.target("dac", "unit_current_ua") * 1e-6
 
 
 def rating(ctx, row):
@@ -205,7 +230,7 @@ def noise_current(ctx, role, corner, w, l, current):
 
 
 # ============================================================================
-# Mirror: 16 output units, an input of k x k units, cascodes and regulation
+# Mirror: 16 output units, one input unit, cascodes and regulation
 # ============================================================================
 
 
@@ -224,7 +249,6 @@ def mirror(ctx, design, fs_share):
     vsd = ctx.target("mirror", "unit_vsd_v")
     saturation = ctx.target("mirror", "saturation_v")
     noise_share = ctx.target("noise", "mirror_share") * ctx.limit("noise", "max") * 1e-9
-    table = ctx.table("pfet_hv")
 
     # drop stack against the drop row
     stack = (vsd + ctx.target("mirror", "cascode_vsd_v") + ctx.target("mirror", "top_switch_v")
@@ -271,14 +295,10 @@ def mirror_cascode(ctx, design, unit_current):
     length = ctx.target("mirror", "cascode_length_um")
     vsd = ctx.target("mirror", "unit_vsd_v")
     ceiling = ctx.target("mirror", "cascode_vsd_v") - ctx.target("mirror", "saturation_v")
-    table = ctx.table("pfet_hv")
-    chosen = None
-    for w in widths(ctx.wmin("pfet_hv"), ctx.target("mirror", "width_step_um"),
-                    ctx.target("mirror", "width_max_um")):
-        if all(vdsat(ctx, "pfet_hv", c.name, length, unit_current / w, vsd) <= ceiling
-               for c in ctx.corners):
-            chosen = w
-            break
+    chosen = first(widths(ctx.wmin("pfet_hv"), ctx.target("mirror", "width_step_um"),
+                          ctx.target("mirror", "width_max_um")),
+                   lambda w: all(vdsat(ctx, "pfet_hv", c.name, length, unit_current / w, vsd)
+                                 <= ceiling for c in ctx.corners))
     if chosen is None:
         raise SizingError(f"{rule}: no width keeps VDSAT below {ceiling:.3f} V")
     for corner in ctx.corners:
@@ -301,40 +321,44 @@ def mirror_regulation(ctx, design, unit_current):
     ratio = int(ctx.target("mirror", "ratio"))
     cascode = design.parts["mirror.cascode"]
     unit = design.parts["mirror.unit"]
-    table = ctx.table("pfet_hv")
-    ntable = ctx.table("nfet_hv")
+    pmos = ctx.table("pfet_hv")
+    nmos = ctx.table("nfet_hv")
     vsd = ctx.target("mirror", "unit_vsd_v")
     tolerance = ctx.target("mirror", "vsd_tolerance_v")
-    bias_current = ctx.target("bias", "unit_ua") * 1e-6
+    unit_step = ctx.target("bias", "unit_ua") * 1e-6
+    most = int(ctx.target("mirror", "bias_copies_max"))
 
     def vsd_in(corner, w_bias, bias_length, bias_current):
-        vsg_bias = table.at(corner, bias_length, bias_current / w_bias)["vgs"]
-        return fixed_point(lambda v: vsg_bias - table.at(
+        vsg_bias = pmos.at(corner, bias_length, bias_current / w_bias)["vgs"]
+        return fixed_point(lambda v: vsg_bias - pmos.at(
             corner, cascode.l, unit_current / cascode.w, vsb=max(v, 0.0))["vgs"], vsd)
 
+    def centred(w, bias_length, current):
+        try:
+            return abs(vsd_in(ctx.typical, w, bias_length, current) - vsd)
+        except RangeError:
+            return math.inf
+
     # bias diode that centres the input VSD at the typical corner and spreads
-    # it least over the others, on the fewest unit copies of IREF
-    typical = ctx.typical
-    unit_step = bias_current
+    # it least over the others, on the fewest unit copies of IREF; on SKY130
+    # it is as wide as the tables' devices, because a narrower one falls in
+    # another width bin of the kit's models and sits 60 mV to 80 mV off
     found = None
-    for copies in range(1, 9):
-        for bias_length in table.lengths:
-            current = copies * unit_step
-            try:
-                w_bias = min(widths(ctx.analog_wmin("pfet_hv"), 0.05, 50.0),
-                             key=lambda w: abs(vsd_in(typical, w, bias_length, current) - vsd))
-                if abs(vsd_in(typical, w_bias, bias_length, current) - vsd) > 0.01:
-                    continue
-                values = [vsd_in(c.name, w_bias, bias_length, current) for c in ctx.corners]
-            except SizingError:
+    for copies in range(1, most + 1):
+        current = copies * unit_step
+        for bias_length in pmos.lengths:
+            w_bias = min(widths(ctx.target("mirror", "bias_wmin_um"), 0.05, 50.0),
+                         key=lambda w: centred(w, bias_length, current))
+            if centred(w_bias, bias_length, current) > 0.01:
                 continue
+            values = [vsd_in(c.name, w_bias, bias_length, current) for c in ctx.corners]
             spread = max(values) - min(values)
             if found is None or spread < found[0] - 1e-9:
                 found = (spread, w_bias, bias_length, current)
         if found:
             break
     if found is None:
-        raise SizingError(f"{rule}: no bias diode up to 8 unit copies centres the input VSD")
+        raise SizingError(f"{rule}: no bias diode up to {most} unit copies centres the input VSD")
     _, w_bias, bias_length, bias_current = found
     for corner in ctx.corners:
         c = corner.name
@@ -353,28 +377,34 @@ def mirror_regulation(ctx, design, unit_current):
     tail = ctx.target("mirror", "amp_tail_ua") * 1e-6
     follower_current = ctx.target("mirror", "amp_follower_ua") * 1e-6
     margin = ctx.target("mirror", "amp_margin_v")
+    ndiode = design.parts["bias.hv_ndiode"]
+    tail_device = Device("nfet_hv", ctx.kit.snap_up(ndiode.w * tail / unit_step), ndiode.l)
+    sink = Device("nfet_hv", ctx.kit.snap_up(ndiode.w * follower_current / unit_step), ndiode.l)
     for corner in ctx.corners:
         c = corner.name
         node = corner.vddh - vsd_in(c, w_bias, bias_length, bias_current)
-        gate = node - table.at(c, cascode.l, unit_current / cascode.w,
-                               vsb=corner.vddh - node)["vgs"]
-        shifted = fixed_point(lambda v: node - ntable.at(
+        gate = node - pmos.at(c, cascode.l, unit_current / cascode.w,
+                              vsb=corner.vddh - node)["vgs"]
+        shifted = fixed_point(lambda v: node - nmos.at(
             c, follower.l, follower_current / follower.w, vsb=v)["vgs"], node - 1.0)
-        source = fixed_point(lambda v: shifted - ntable.at(c, pair.l, tail / 2 / pair.w,
-                                                            vsb=v)["vgs"], shifted - 1.0)
+        source = fixed_point(lambda v: shifted - nmos.at(c, pair.l, tail / 2 / pair.w,
+                                                          vsb=v)["vgs"], shifted - 1.0)
         lowest = source + vdsat(ctx, "nfet_hv", c, pair.l, tail / 2 / pair.w, source) + margin
         design.check(rule, c, "OTA output floor below the output cascode gate",
                      gate - lowest, low=0.0)
+        design.check(rule, c, "OTA tail VDS above its VDSAT",
+                     source - vdsat(ctx, "nfet_hv", c, tail_device.l, tail / tail_device.w),
+                     low=margin)
+        design.check(rule, c, "follower sink VDS above its VDSAT",
+                     shifted - vdsat(ctx, "nfet_hv", c, sink.l, follower_current / sink.w),
+                     low=margin)
     design.parts["mirror.cascode_bias"] = Device("pfet_hv", w_bias, bias_length)
     design.parts["mirror.amp_pair"] = pair
     design.parts["mirror.amp_load"] = Device("pfet_hv", ctx.target("mirror", "amp_load_width_um"),
                                              ctx.target("mirror", "amp_load_length_um"))
-    design.parts["mirror.amp_tail"] = Device("nfet_hv", ctx.snap_up(
-        design.parts["bias.hv_ndiode"].w * tail / unit_step, 0.005), design.parts["bias.hv_ndiode"].l)
-    ndiode = design.parts["bias.hv_ndiode"]
+    design.parts["mirror.amp_tail"] = tail_device
     design.parts["mirror.amp_follower"] = follower
-    design.parts["mirror.amp_follower_sink"] = Device(
-        "nfet_hv", ctx.snap_up(ndiode.w * follower_current / unit_step, 0.005), ndiode.l)
+    design.parts["mirror.amp_follower_sink"] = sink
     design.currents["mirror.amp_tail"] = tail * 1e6
     design.currents["mirror.amp_follower"] = follower_current * 1e6
     design.currents["mirror.cascode_bias"] = bias_current * 1e6
@@ -400,14 +430,10 @@ def bias_diodes(ctx, design):
     names = {"pfet_lv": "bias.lv_pdiode", "pfet_hv": "bias.hv_pdiode",
              "nfet_hv": "bias.hv_ndiode"}
     for role, name in names.items():
-        table = ctx.table(role)
         length = lengths[role]
-        chosen = None
-        for w in widths(ctx.analog_wmin(role), 0.5, 100.0):
-            if all(vdsat(ctx, role, c.name, length, current / w) <= headroom[role]
-                   for c in ctx.corners):
-                chosen = w
-                break
+        chosen = first(widths(ctx.analog_wmin(role), 0.5, 100.0),
+                       lambda w: all(vdsat(ctx, role, c.name, length, current / w)
+                                     <= headroom[role] for c in ctx.corners))
         if chosen is None:
             raise SizingError(f"{rule}: no {role} diode keeps VDSAT below {headroom[role]} V")
         for corner in ctx.corners:
@@ -425,20 +451,21 @@ def bias_sinks(ctx, design):
     unit = design.parts["dac.unit"]
     table = ctx.table("nfet_hv")
     length = table.length_for(ctx.lmin("nfet_hv"))
-    chosen = None
-    for w in widths(ctx.wmin("nfet_hv"), 0.5, 100.0):
-        if all(corner.vddl - table.at(corner.name, length, current / w)["vgs"]
-               - vdsat(ctx, "nfet_lv", corner.name, unit.l, current / unit.w)
-               >= ctx.target("bias", "sink_margin_v") for corner in ctx.corners):
-            chosen = w
-            break
+    margin = ctx.target("bias", "sink_margin_v")
+
+    # the cascode's source is the sink's drain, over a grounded body
+    def headroom(corner, w):
+        drain = fixed_point(lambda v: corner.vddl - table.at(
+            corner.name, length, current / w, vsb=max(v, 0.0))["vgs"], corner.vddl / 2)
+        return drain - vdsat(ctx, "nfet_lv", corner.name, unit.l, current / unit.w)
+
+    chosen = first(widths(ctx.wmin("nfet_hv"), 0.5, 100.0),
+                   lambda w: all(headroom(corner, w) >= margin for corner in ctx.corners))
     if chosen is None:
         raise SizingError(f"{rule}: no HV cascode leaves the LV sink in saturation")
     for corner in ctx.corners:
-        drain = corner.vddl - table.at(corner.name, length, current / chosen)["vgs"]
-        floor = vdsat(ctx, "nfet_lv", corner.name, unit.l, current / unit.w)
-        design.check(rule, corner.name, "LV sink VDS above its VDSAT", drain - floor,
-                     low=ctx.target("bias", "sink_margin_v"))
+        design.check(rule, corner.name, "LV sink VDS above its VDSAT", headroom(corner, chosen),
+                     low=margin)
     design.parts["bias.sink"] = Device("nfet_lv", unit.w, unit.l)
     design.parts["bias.sink_cascode"] = Device("nfet_hv", chosen, length)
 
@@ -517,11 +544,8 @@ def steering(ctx, design, vx):
         return table.ron(corner.name, length, drive, vsb=vx[corner.name],
                          vds=tables.TRIODE_VDS[0]) / w * current
 
-    chosen = None
-    for w in widths(ctx.wmin("nfet_lv"), 0.05, 20.0):
-        if all(drop(corner, w) <= limit for corner in ctx.corners):
-            chosen = w
-            break
+    chosen = first(widths(ctx.wmin("nfet_lv"), 0.05, 20.0),
+                   lambda w: all(drop(corner, w) <= limit for corner in ctx.corners))
     if chosen is None:
         raise SizingError(f"{rule}: no switch keeps its drop below {limit * 1e3:g} mV")
     for corner in ctx.corners:
@@ -539,48 +563,14 @@ def steering(ctx, design, vx):
 # ============================================================================
 
 
-def first(candidates, test):
-    """The first candidate that passes; one outside a table counts as failing."""
-    for value in candidates:
-        try:
-            if test(value):
-                return value
-        except SizingError:
-            continue
-    return None
-
-
-def narrowest(candidates, test):
-    """The first candidate that passes, for a test that once passed keeps passing.
-
-    A width whose density falls outside a table counts as failing.
-    """
-    def passes(value):
-        try:
-            return test(value)
-        except SizingError:
-            return False
-
-    low, high = 0, len(candidates) - 1
-    if high < 0 or not passes(candidates[high]):
-        return None
-    while low < high:
-        middle = (low + high) // 2
-        if passes(candidates[middle]):
-            high = middle
-        else:
-            low = middle + 1
-    return candidates[low]
-
-
 def cascode_gate(ctx, vx, corner, w):
     length = ctx.target("regulator", "cascode_length_um")
-    full = ctx.target("regulator", "full_scale_ua") * 1e-6
+    full = dac_full_scale(ctx)
     return vx[corner.name] + ctx.table("nfet_lv").at(corner.name, length, full / w,
                                                      vsb=vx[corner.name])["vgs"]
 
 
-def cascode_width(ctx, design, rule, vx, ceiling, record=True):
+def cascode_width(ctx, design, rule, vx, ceiling):
     """The narrowest LV cascode whose gate at code 31 stays under the ceiling at every corner."""
     length = ctx.target("regulator", "cascode_length_um")
     candidates = list(widths(ctx.wmin("nfet_lv"), ctx.target("regulator", "width_step_um"),
@@ -588,14 +578,11 @@ def cascode_width(ctx, design, rule, vx, ceiling, record=True):
     w = narrowest(candidates, lambda w: all(cascode_gate(ctx, vx, corner, w) <= ceiling[corner.name]
                                             for corner in ctx.corners))
     if w is None:
-        if not record:
-            return None
         raise SizingError(f"{rule}: no LV cascode up to {ctx.target('regulator', 'width_max_um')} "
                           f"um keeps its gate under the ceiling")
-    if record:
-        for corner in ctx.corners:
-            design.check(rule, corner.name, "LV cascode gate at code 31",
-                         cascode_gate(ctx, vx, corner, w), high=ceiling[corner.name])
+    for corner in ctx.corners:
+        design.check(rule, corner.name, "LV cascode gate at code 31",
+                     cascode_gate(ctx, vx, corner, w), high=ceiling[corner.name])
     return Device("nfet_lv", w, length)
 
 
@@ -633,10 +620,9 @@ def regulator_common_source(ctx, design):
     # PMOS load: a copy of the LV PMOS bias diode at the regulator's current
     diode = design.parts["bias.lv_pdiode"]
     scale = current / (ctx.target("bias", "unit_ua") * 1e-6)
-    load = Device("pfet_lv", ctx.snap_up(diode.w * scale, 0.005), diode.l)
+    load = Device("pfet_lv", ctx.kit.snap_up(diode.w * scale), diode.l)
     if load.w < ctx.wmin("pfet_lv"):
         raise SizingError(f"{rule}: the load copy is {load.w} um wide, under the minimum")
-    ptable = ctx.table("pfet_lv")
     for corner in ctx.corners:
         design.check(rule, corner.name, "load VDSAT within its headroom",
                      vdsat(ctx, "pfet_lv", corner.name, load.l, current / load.w), high=headroom)
@@ -659,7 +645,7 @@ def regulator_reference_ota(ctx, design):
     """
     rule = "regulator"
     table = ctx.table("nfet_lv")
-    ptable = ctx.table("pfet_lv")
+    pmos_table = ctx.table("pfet_lv")
     current = ctx.target("regulator", "reference_ua") * 1e-6
     low, high = ctx.vx_window
     margin = ctx.target("regulator", "ota_margin_v")
@@ -670,7 +656,7 @@ def regulator_reference_ota(ctx, design):
         for w in widths(ctx.analog_wmin("nfet_lv"), 0.05, 40.0):
             try:
                 values = [table.at(c.name, length, current / w)["vgs"] for c in ctx.corners]
-            except SizingError:
+            except RangeError:
                 continue
             if min(values) < low or max(values) > high:
                 continue
@@ -693,10 +679,10 @@ def regulator_reference_ota(ctx, design):
                   ctx.target("regulator", "pair_length_um"))
     mirror_load = Device("nfet_lv", ctx.target("regulator", "load_width_um"),
                          ctx.target("regulator", "load_length_um"))
-    tail_device = Device("pfet_lv", ctx.snap_up(diode.w * tail / unit, 0.005), diode.l)
+    tail_device = Device("pfet_lv", ctx.kit.snap_up(diode.w * tail / unit), diode.l)
     for corner in ctx.corners:
         c = corner.name
-        point = ptable.at(c, pair.l, tail / 2 / pair.w)
+        point = pmos_table.at(c, pair.l, tail / 2 / pair.w)
         source = vx[c] + point["vgs"]
         design.check(rule, c, "first-stage tail VSD above its VDSAT",
                      corner.vddl - source - vdsat(ctx, "pfet_lv", c, tail_device.l,
@@ -708,9 +694,9 @@ def regulator_reference_ota(ctx, design):
 
     # output stage: its NMOS runs at the mirror load's density, so the first
     # stage balances without a systematic offset
-    output = Device("nfet_lv", ctx.snap_up(mirror_load.w * second / (tail / 2), 0.005),
+    output = Device("nfet_lv", ctx.kit.snap_up(mirror_load.w * second / (tail / 2)),
                     mirror_load.l)
-    output_load = Device("pfet_lv", ctx.snap_up(diode.w * second / unit, 0.005), diode.l)
+    output_load = Device("pfet_lv", ctx.kit.snap_up(diode.w * second / unit), diode.l)
     spare = ctx.target("regulator", "ceiling_margin_v")
     ceiling = {}
     for corner in ctx.corners:
@@ -738,8 +724,8 @@ def replica_cascode(ctx, design, cascode):
     Its loop holds the diode's drain at VX whatever its density, so the
     minimum width serves where the scaled one would be narrower.
     """
-    share = ctx.target("dac", "unit_current_ua") / ctx.target("regulator", "full_scale_ua")
-    width = max(ctx.snap_up(cascode.w * share, 0.005), ctx.wmin("nfet_lv"))
+    share = ctx.target("dac", "unit_current_ua") * 1e-6 / dac_full_scale(ctx)
+    width = max(ctx.kit.snap_up(cascode.w * share), ctx.wmin("nfet_lv"))
     design.parts["dac.replica_cascode"] = Device("nfet_lv", width, cascode.l)
 
 
@@ -751,30 +737,28 @@ def replica_cascode(ctx, design, cascode):
 def shield(ctx, design, vx, cascode, vx_device, vx_current):
     rule = "shield"
     length = ctx.target("shield", "length_um")
-    full = ctx.target("regulator", "full_scale_ua") * 1e-6
-    table = ctx.table("nfet_hv")
-    lv = ctx.table("nfet_lv")
+    full = dac_full_scale(ctx)
+    hv_table = ctx.table("nfet_hv")
+    lv_table = ctx.table("nfet_lv")
     bound = rating(ctx, "lv_stress") - ctx.target("shield", "lv_margin_v")
     saturation = ctx.target("regulator", "saturation_v")
+    chain_target = ctx.target("shield", "chain_current_ua") * 1e-6
+    widest = ctx.target("shield", "allowance_width_max_um")
 
     # allowance: an LV NMOS diode in the chain whose VGS becomes the LV
     # cascode's VDS at code 31; it must clear the cascode's VDSAT at every
     # corner, and the lowest top of the LV stack wins
     floor = {c.name: vdsat(ctx, "nfet_lv", c.name, cascode.l, full / cascode.w, vx[c.name])
              + saturation for c in ctx.corners}
-    chain_target = ctx.target("shield", "chain_current_ua") * 1e-6
-    widest = ctx.target("shield", "allowance_width_max_um")
     best = None
-    for allow_length in lv.lengths:
+    for allow_length in lv_table.lengths:
         for density in tables.DENSITIES:
-            if chain_target / density > widest:
+            if not ctx.analog_wmin("nfet_lv") <= chain_target / density <= widest:
                 continue
-            if chain_target / density < ctx.analog_wmin("nfet_lv"):
-                break
             try:
-                values = {c.name: lv.at(c.name, allow_length, density, vsb=vx[c.name])["vgs"]
-                          for c in ctx.corners}
-            except SizingError:
+                values = {c.name: lv_table.at(c.name, allow_length, density,
+                                              vsb=vx[c.name])["vgs"] for c in ctx.corners}
+            except RangeError:
                 continue
             if any(values[c] < floor[c] for c in values):
                 continue
@@ -788,75 +772,76 @@ def shield(ctx, design, vx, cascode, vx_device, vx_current):
         design.check(rule, corner.name, "LV cascode VDS at code 31", allowance[corner.name],
                      low=floor[corner.name])
 
-    def points(w, bleed, corner):
-        c = corner.name
-        top31 = vx[c] + allowance[c]
-        vsh = top31 + table.at(c, length, full / w, vsb=top31)["vgs"]
-        top0 = fixed_point(lambda v: vsh - table.at(c, length, bleed / w, vsb=v)["vgs"], top31)
-        return vsh, top31, top0
-
-    # the chain's HV diode is the shield scaled to the chain current, so the
-    # shield starts where that copy reaches the minimum width
-    start = max(ctx.wmin("nfet_hv"), full * ctx.analog_wmin("nfet_hv") / chain_target)
-    # bleed: a long copy of the unit source from VB, at the minimum width
+    # bleed: a long copy of the unit source from VB, at the minimum width. It
+    # scales by W/L off the tables' lengths, so the code-0 check takes only a
+    # share of it
     unit = design.parts["dac.unit"]
     bleed_w = ctx.wmin("nfet_lv")
+    unit_current = ctx.target("dac", "unit_current_ua") * 1e-6
+    assured = ctx.target("shield", "bleed_assured_share")
 
     def bleed_length(bleed):
-        return ctx.snap_up(bleed_w * unit.l / unit.w * ctx.target("dac", "unit_current_ua")
-                           * 1e-6 / bleed, 0.005)
+        return ctx.kit.snap_up(bleed_w * unit.l / unit.w * unit_current / bleed)
 
+    def points(w, bleed, corner):
+        c = corner.name
+        top_full = vx[c] + allowance[c]
+        vsh = top_full + hv_table.at(c, length, full / w, vsb=top_full)["vgs"]
+        top_zero = fixed_point(lambda v: vsh - hv_table.at(
+            c, length, assured * bleed / w, vsb=v)["vgs"], top_full)
+        return vsh, top_full, top_zero
+
+    # the chain's HV diode is the shield scaled to the chain current, so the
+    # shield starts where that copy reaches the analog minimum width
+    start = max(ctx.wmin("nfet_hv"), full * ctx.analog_wmin("nfet_hv") / chain_target)
     chosen = None
     for bleed_na in sorted(ctx.target("shield", "bleed_na")):
         bleed = bleed_na * 1e-9
         if bleed_length(bleed) > ctx.target("shield", "bleed_length_max_um"):
             continue
-        for w in widths(start, ctx.target("shield", "width_step_um"),
-                        ctx.target("shield", "width_max_um")):
-            try:
-                if all(points(w, bleed, corner)[2] <= bound for corner in ctx.corners):
-                    chosen = (w, bleed)
-                    break
-            except SizingError:
-                continue
-        if chosen:
+        w = first(widths(start, ctx.target("shield", "width_step_um"),
+                         ctx.target("shield", "width_max_um")),
+                  lambda w: all(points(w, bleed, corner)[2] <= bound for corner in ctx.corners))
+        if w is not None:
+            chosen = (w, bleed)
             break
     if chosen is None:
         raise SizingError(f"{rule}: no shield width and bleed with a copy up to "
                           f"{ctx.target('shield', 'bleed_length_max_um')} um long keeps the "
                           f"LV stack top under {bound:.3f} V at code 0")
     w, bleed = chosen
+    ratio = int(ctx.target("mirror", "ratio"))
+    design.check(rule, "all", "bleed at the electrode, share of full scale",
+                 100 * ratio * bleed / (full_scale_ua(ctx) * 1e-6),
+                 high=ctx.target("shield", "bleed_full_scale_pct"), unit="%")
     for corner in ctx.corners:
         c = corner.name
-        vsh, top31, top0 = points(w, bleed, corner)
+        vsh, top_full, top_zero = points(w, bleed, corner)
         least = vx[c] + floor[c]
-        lowest = least + table.at(c, length, full / w, vsb=least)["vgs"]
-        highest = fixed_point(lambda v: bound + table.at(c, length, bleed / w, vsb=bound)["vgs"],
-                              bound + 1.0)
+        lowest = least + hv_table.at(c, length, full / w, vsb=least)["vgs"]
+        highest = bound + hv_table.at(c, length, assured * bleed / w, vsb=bound)["vgs"]
         design.check(rule, c, "VSH inside its window", vsh, low=lowest, high=highest)
-        design.check(rule, c, "LV stack top at code 0", top0, high=bound)
-        design.check(rule, c, "LV stack top at code 31", top31, high=bound)
+        design.check(rule, c, "LV stack top at code 0", top_zero, high=bound)
+        design.check(rule, c, "LV stack top at code 31", top_full, high=bound)
 
     # chain: HV diode, LV diode and a VX copy, all at their devices' densities
-    chain = ctx.target("shield", "chain_current_ua") * 1e-6
     unit_step = ctx.target("bias", "unit_ua") * 1e-6
-    needed = max(chain,
+    needed = max(chain_target,
                  full * ctx.analog_wmin("nfet_hv") / w,
                  allow_density * ctx.analog_wmin("nfet_lv"),
                  vx_current * ctx.analog_wmin("nfet_lv") / vx_device.w)
     chain = math.ceil(needed / unit_step - 1e-9) * unit_step
+    allowance_device = Device("nfet_lv", ctx.kit.snap_up(chain / allow_density), allow_length)
+    design.check(rule, "all", "allowance diode width", allowance_device.w, high=widest, unit="um")
     design.parts["shield.device"] = Device("nfet_hv", w, length)
-    design.parts["shield.chain_hv"] = Device("nfet_hv", ctx.snap_up(w * chain / full, 0.005), length)
-    design.parts["shield.chain_lv"] = Device("nfet_lv", ctx.snap_up(chain / allow_density, 0.005),
-                                             allow_length)
+    design.parts["shield.chain_hv"] = Device("nfet_hv", ctx.kit.snap_up(w * chain / full), length)
+    design.parts["shield.chain_lv"] = allowance_device
     design.parts["shield.chain_vx"] = Device(vx_device.role,
-                                             ctx.snap_up(vx_device.w * chain / vx_current, 0.005),
+                                             ctx.kit.snap_up(vx_device.w * chain / vx_current),
                                              vx_device.l)
-
     design.parts["shield.bleed"] = Device("nfet_lv", bleed_w, bleed_length(bleed))
     design.currents["shield.chain"] = chain * 1e6
     design.currents["shield.bleed"] = bleed * 1e6
-    return bleed
 
 
 # ============================================================================
@@ -890,6 +875,15 @@ def bridge(ctx, design):
                          table.ron(corner.name, length, drive(corner), vsb) / w * full,
                          high=drops[side])
         design.parts[f"bridge.{side}"] = Device(role, w, ctx.lmin(role))
+
+    # the whole full-scale path: the drop row's stack, the load at the end of
+    # a phase, and the bottom switch
+    load = full * ctx.target("load", "rs_ohm") + full * ctx.target("load", "phase_us") * 1e-6 / (
+        ctx.target("load", "cdl_nf") * 1e-9)
+    for corner in ctx.corners:
+        path = ctx.limit("drop", "max") + load + drops["bottom"]
+        design.check(rule, corner.name, "full-scale path against VDDH", corner.vddh - path,
+                     low=0.0)
     design.notes.setdefault(rule, []).append(
         "PA and PB take bridge.top, NA and NB bridge.bottom; the legs are drawn as mirror images")
 
@@ -901,14 +895,16 @@ def dump(ctx, design):
     target = ctx.target("load", "rs_ohm") * full
     table = ctx.table("nfet_hv")
     length = ctx.target("bridge", "dump_load_length_um")
-    typical = ctx.typical
-    density = table.density(typical, length, target)
+    density = table.density(ctx.typical, length, target)
     w = ctx.snap_up(full / density, ctx.target("bridge", "width_step_um"))
+    design.check(rule, ctx.typical, "dump node against RS x full scale",
+                 table.at(ctx.typical, length, full / w)["vgs"] - target,
+                 low=-ctx.target("bridge", "dump_match_v"), high=ctx.target("bridge", "dump_match_v"))
+    ceiling = (ctx.target("mirror", "unit_vsd_v") + ctx.target("mirror", "cascode_vsd_v")
+               + ctx.target("mirror", "top_switch_v"))
     for corner in ctx.corners:
         design.check(rule, corner.name, "dump node at full scale",
-                     table.at(corner.name, length, full / w)["vgs"], low=0.0,
-                     high=corner.vddh - ctx.target("mirror", "unit_vsd_v")
-                     - ctx.target("mirror", "cascode_vsd_v") - ctx.target("mirror", "top_switch_v"))
+                     table.at(corner.name, length, full / w)["vgs"], high=corner.vddh - ceiling)
     design.parts["bridge.dump"] = Device("pfet_hv", design.parts["bridge.top"].w,
                                          design.parts["bridge.top"].l)
     design.parts["bridge.dump_load"] = Device("nfet_hv", w, length)
@@ -924,24 +920,23 @@ def shifters(ctx, design):
     up = Device("pfet_hv", ctx.target("shifter", "pull_up_width_um"),
                 max(ctx.table("pfet_hv").lengths))
     down_length = ctx.table("nfet_hv").length_for(ctx.lmin("nfet_hv"))
-    ntable, ptable = ctx.table("nfet_hv"), ctx.table("pfet_hv")
 
     def strength(corner, w):
-        pull_down = ntable.density(corner.name, down_length, corner.vddl) * w
-        pull_up = ptable.density(corner.name, up.l, corner.vddh) * up.w
+        pull_down = ctx.table("nfet_hv").density(corner.name, down_length, corner.vddl) * w
+        pull_up = ctx.table("pfet_hv").density(corner.name, up.l, corner.vddh) * up.w
         return pull_down / pull_up
 
-    for w in widths(ctx.wmin("nfet_hv"), ctx.target("shifter", "width_step_um"),
-                    ctx.target("shifter", "width_max_um")):
-        if all(strength(corner, w) >= ratio for corner in ctx.corners):
-            for corner in ctx.corners:
-                design.check(rule, corner.name, "pull-down over pull-up current",
-                             strength(corner, w), low=ratio, unit="")
-            design.parts["shifter.pull_up"] = up
-            design.parts["shifter.pull_down"] = Device("nfet_hv", w, down_length)
-            return
-    raise SizingError(f"{rule}: no pull-down up to {ctx.target('shifter', 'width_max_um')} um "
-                      f"overcomes the pull-up {ratio:g} times at every corner")
+    w = first(widths(ctx.wmin("nfet_hv"), ctx.target("shifter", "width_step_um"),
+                     ctx.target("shifter", "width_max_um")),
+              lambda w: all(strength(corner, w) >= ratio for corner in ctx.corners))
+    if w is None:
+        raise SizingError(f"{rule}: no pull-down up to {ctx.target('shifter', 'width_max_um')} "
+                          f"um overcomes the pull-up {ratio:g} times at every corner")
+    for corner in ctx.corners:
+        design.check(rule, corner.name, "pull-down over pull-up current",
+                     strength(corner, w), low=ratio, unit="")
+    design.parts["shifter.pull_up"] = up
+    design.parts["shifter.pull_down"] = Device("nfet_hv", w, down_length)
 
 
 # ============================================================================
@@ -959,7 +954,7 @@ def size(kit, root=spice.ROOT, targets=None):
     ctx = Context(kit, root, targets)
     best = None
     failures = []
-    for share in ctx.target("full_scale", "mirror_shares_pct"):
+    for share in sorted(ctx.target("full_scale", "mirror_shares_pct")):
         trial = Design(kit, context=ctx)
         try:
             bias_diodes(ctx, trial)
@@ -974,10 +969,16 @@ def size(kit, root=spice.ROOT, targets=None):
     if best is None:
         raise SizingError("no split of the full-scale budget works: " + "; ".join(failures))
     _, share, design = best
-    design.check("full scale", "all", "mirror share of the full-scale budget", share,
-                 high=ctx.target("full_scale", "sigma_pct"), unit="%")
-    design.check("full scale", "all", "unit gate area of the DAC and the mirror",
-                 array_area(ctx, design), unit="um2")
+    spreads = {}
+    for check in design.checks:
+        if check.quantity in ("mirror share of full-scale sigma", "DAC share of full-scale sigma"):
+            spreads.setdefault(check.corner, []).append(check.value)
+    for corner in ctx.corners:
+        design.check("full scale", corner.name, "full-scale sigma, mirror and DAC",
+                     math.hypot(*spreads[corner.name]), high=ctx.target("full_scale", "sigma_pct"),
+                     unit="%")
+    design.figures["mirror share of the full-scale budget"] = (share, "%")
+    design.figures["gate area of the DAC and mirror units"] = (array_area(ctx, design), "um2")
     unit_current = full_scale_ua(ctx) / int(ctx.target("mirror", "ratio")) * 1e-6
     mirror_cascode(ctx, design, unit_current)
     mirror_regulation(ctx, design, unit_current)

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..netlist import size_text
 from . import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -18,17 +19,22 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 # Kit simulation set-up
 # ============================================================================
 
-# role -> (polarity, supply class)
+# role -> polarity
 ROLES = {
-    "nfet_lv": (+1, "vddl"),
-    "pfet_lv": (-1, "vddl"),
-    "nfet_hv": (+1, "vddh"),
-    "pfet_hv": (-1, "vddh"),
+    "nfet_lv": +1,
+    "pfet_lv": -1,
+    "nfet_hv": +1,
+    "pfet_hv": -1,
 }
+
+TIMEOUT = 1800                  # s, one deck; a hung ngspice fails the step
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set; the kits' models are read from it")
+    return Path(root)
 
 
 def model_lines(kit, process, mismatch=False):
@@ -56,13 +62,8 @@ def control_lines(kit):
 
 
 def instance(kit, name, nodes, role, w, l):
-    """One single-finger transistor, as the kit's models take it."""
-    model = kit.model(role)
-    if kit.name == "sky130":
-        return f"X{name} {nodes} {model} w={w:g} l={l:g} nf=1"
-    if kit.name == "sg13g2":
-        return f"X{name} {nodes} {model} w={w:g}u l={l:g}u ng=1"
-    raise SizingError(f"no instance form for kit {kit.name}")
+    """One single-finger transistor, in the form the schematic netlists use."""
+    return f"X{name} {nodes} {kit.model(role)} {size_text(kit, {'w': w, 'l': l, 'nf': 1})}"
 
 
 # operating-point names of each kit's compact model
@@ -85,7 +86,7 @@ def op_vector(kit, name, role, quantity):
 
 
 # ============================================================================
-# Corners and supplies, from the copied specification
+# Corners and supplies, from the specification
 # ============================================================================
 
 
@@ -98,15 +99,21 @@ class Corner:
     vddh: float
 
 
+def read_toml(source):
+    """A TOML file; a missing or garbled one fails."""
+    source = Path(source)
+    try:
+        return tomllib.loads(source.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"no file {source}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{source}: {error}") from None
+
+
 def corners(kit, root=ROOT):
     """The corners of a kit's stimulator specification, in their order."""
     source = Path(root) / "signoff" / f"stim_{kit.name}.limits.toml"
-    try:
-        spec = tomllib.loads(source.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"no specification {source}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{source}: {error}") from None
+    spec = read_toml(source)
     found = []
     for entry in spec.get("corner", []):
         try:
@@ -123,7 +130,7 @@ def corners(kit, root=ROOT):
 # Runs
 # ============================================================================
 
-FATAL = re.compile(r"^(Error|.*[Ff]atal|.*simulation interrupted|.*could not find a valid modelname"
+FATAL = re.compile(r"^(Error|.*fatal|.*simulation interrupted|.*could not find a valid modelname"
                    r"|.*Unable to find definition|.*no simulations run|.*Timestep too small"
                    r"|.*gmin stepping failed|.*source stepping failed"
                    r"|.*is not available|.*no such vector)",
@@ -136,8 +143,13 @@ def run(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SizingError, spice
+from . import RangeError, SizingError, spice
 
 # ============================================================================
 # Sweep plan
@@ -82,7 +82,7 @@ def sweep_of(kit, role):
 def deck(kit, role, corner):
     """One gate sweep of every length and body bias of a role at one corner."""
     plan = sweep_of(kit, role)
-    sign = spice.ROLES[role][0]
+    sign = spice.ROLES[role]
     lines = [f"* {role} at {corner.name}: gate sweep for the device table",
              *spice.model_lines(kit, corner.process),
              f".temp {corner.temp:g}",
@@ -183,7 +183,7 @@ def rows_from(kit, role, corner, run_folder, names):
             rows += [(corner.name, length, vsb, *values) for values in reduced]
 
     columns = spice.read_columns(Path(run_folder) / "tri.txt", 1 + len(triode_points(kit, role)))
-    vgs = np.array(columns[0]) * spice.ROLES[role][0]
+    vgs = np.array(columns[0]) * spice.ROLES[role]
     triode = []
     for (length, vsb, vds), current in zip(triode_points(kit, role), columns[1:]):
         current = np.abs(current)
@@ -213,13 +213,15 @@ def header(kit, role, kind):
 
 
 def write_csv(path, head, columns, rows):
+    """Rows under a comment head; text fields as they are, numbers to five digits."""
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         handle.write(head)
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(columns)
         for row in rows:
-            writer.writerow([row[0]] + [f"{value:.5g}" for value in row[1:]])
+            writer.writerow([value if isinstance(value, str) else f"{value:.5g}"
+                             for value in row])
 
 
 def generate(kit, work, roles=None, root=spice.ROOT):
@@ -302,6 +304,12 @@ class Table:
         self.lengths = sorted({key[1] for key in self.curves})
         self.body = sorted({key[2] for key in self.curves})
         self.corners = sorted({key[0] for key in self.curves})
+        for corner in self.corners:
+            for length in self.lengths:
+                for vsb in self.body:
+                    if (corner, length, vsb) not in self.curves:
+                        raise SizingError(f"{role} table has no curve at {corner}, "
+                                          f"l={length:g}, vsb={vsb:g}")
         self.memo = {}
 
     def _curve(self, corner, length, vsb):
@@ -312,7 +320,7 @@ class Table:
                               f"(lengths {self.lengths})")
         length = min(self.lengths, key=lambda known: abs(known - length))
         if vsb < -1e-9 or vsb > self.body[-1] + 1e-9:
-            raise SizingError(f"{self.role} table covers vsb 0 to {self.body[-1]} V, not {vsb:.3f} V")
+            raise RangeError(f"{self.role} table covers vsb 0 to {self.body[-1]} V, not {vsb:.3f} V")
         upper = next(i for i, known in enumerate(self.body) if known >= vsb - 1e-9)
         lower = max(upper - 1, 0)
         low, high = self.body[lower], self.body[upper]
@@ -333,7 +341,7 @@ class Table:
         for curve in (low, high):
             x = np.log10(curve[:, 0])
             if point < x[0] - 1e-9 or point > x[-1] + 1e-9:
-                raise SizingError(f"{self.role} at {corner}, l={length}: density "
+                raise RangeError(f"{self.role} at {corner}, l={length}: density "
                                   f"{density:.3g} A/um is outside the table "
                                   f"({curve[0, 0]:.3g} to {curve[-1, 0]:.3g})")
             values.append([float(np.interp(point, x, curve[:, k])) for k in range(1, 6)])
@@ -346,7 +354,7 @@ class Table:
         found = []
         for curve in (low, high):
             if vgs < curve[0, 1] - 1e-9 or vgs > curve[-1, 1] + 1e-9:
-                raise SizingError(f"{self.role} at {corner}, l={length}: vgs {vgs:.3f} V "
+                raise RangeError(f"{self.role} at {corner}, l={length}: vgs {vgs:.3f} V "
                                   f"is outside the table ({curve[0, 1]:.3f} to {curve[-1, 1]:.3f})")
             found.append(float(np.interp(vgs, curve[:, 1], np.log10(curve[:, 0]))))
         return 10 ** ((1 - share) * found[0] + share * found[1])
@@ -361,7 +369,7 @@ class Table:
                               f"at l = {length:g} um and {vds:g} V of drain voltage")
         biases = sorted({row[2] for row in rows})
         if vsb < biases[0] - 1e-9 or vsb > biases[-1] + 1e-9:
-            raise SizingError(f"{self.role} on-resistance table covers vsb {biases[0]} to "
+            raise RangeError(f"{self.role} on-resistance table covers vsb {biases[0]} to "
                               f"{biases[-1]} V, not {vsb:.3f} V")
         upper = next(i for i, known in enumerate(biases) if known >= vsb - 1e-9)
         lower = max(upper - 1, 0)
@@ -372,7 +380,7 @@ class Table:
             points = sorted((row[4], row[5]) for row in rows if row[2] == bias)
             drive = [p[0] for p in points]
             if vgs < drive[0] - 1e-9 or vgs > drive[-1] + 1e-9:
-                raise SizingError(f"{self.role} on-resistance table covers {drive[0]} to "
+                raise RangeError(f"{self.role} on-resistance table covers {drive[0]} to "
                                   f"{drive[-1]} V of gate drive, not {vgs:.3f} V")
             found.append(float(np.interp(vgs, drive, [p[1] for p in points])))
         return (1 - share) * found[0] + share * found[1]
