@@ -68,6 +68,15 @@ def test_corner_order_does_not_move_a_size(name, tmp_path):
 # ============================================================================
 
 
+def refused_past_the_limit(name, wanted, past, match):
+    """Past the limit the rule must refuse; just inside it, it must size."""
+    if past:
+        with pytest.raises(SizingError, match=match):
+            design(name, wanted)
+    else:
+        design(name, wanted)
+
+
 def binding(found, quantity, side="high"):
     """The corner and slack of the check that binds, for a bound of one side."""
     slack = {}
@@ -88,11 +97,7 @@ def test_cascode_ceiling_ten_millivolts_either_side(name, past):
     wanted = targets()
     wanted["regulator"]["width_max_um"] = found.parts["dac.cascode"].w
     wanted["regulator"]["ceiling_margin_v"] += slack + (0.010 if past else -0.010)
-    if past:
-        with pytest.raises(SizingError, match="LV cascode"):
-            design(name, wanted)
-    else:
-        design(name, wanted)
+    refused_past_the_limit(name, wanted, past, "LV cascode")
 
 
 @pytest.mark.parametrize("past", [True, False])
@@ -102,11 +107,7 @@ def test_vx_window_ten_millivolts_either_side(past, monkeypatch):
     window = rules.load_vx_window(kits.get("sky130"))
     shift = 0.010 if past else -0.010
     monkeypatch.setattr(rules, "load_vx_window", lambda kit, root=None: (lowest + shift, window[1]))
-    if past:
-        with pytest.raises(SizingError, match="VX"):
-            design("sky130", targets())
-    else:
-        design("sky130", targets())
+    refused_past_the_limit("sky130", targets(), past, "VX")
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -120,11 +121,7 @@ def test_unit_sigma_just_either_side(name, past):
     wanted["full_scale"]["mirror_shares_pct"] = [
         found.figures["mirror share of the full-scale budget"][0]]
     wanted["dac"]["unit_sigma_pct"] = worst * (0.99 if past else 1.01)
-    if past:
-        with pytest.raises(SizingError, match="no split"):
-            design(name, wanted)
-    else:
-        design(name, wanted)
+    refused_past_the_limit(name, wanted, past, "no split")
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -138,11 +135,7 @@ def test_mirror_vdsat_ten_millivolts_either_side(name, past):
         found.figures["mirror share of the full-scale budget"][0]]
     wanted["mirror"]["saturation_v"] = (wanted["mirror"]["unit_vsd_v"] - worst
                                         + (0.010 if past else -0.010))
-    if past:
-        with pytest.raises(SizingError, match="no split"):
-            design(name, wanted)
-    else:
-        design(name, wanted)
+    refused_past_the_limit(name, wanted, past, "no split")
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -156,11 +149,7 @@ def test_lv_stack_top_ten_millivolts_either_side(name, past):
     wanted["shield"]["width_max_um"] = found.parts["shield.device"].w
     wanted["shield"]["bleed_na"] = [found.currents["shield.bleed"] * 1e3]
     wanted["shield"]["lv_margin_v"] += bound - top + (0.010 if past else -0.010)
-    if past:
-        with pytest.raises(SizingError, match="shield"):
-            design(name, wanted)
-    else:
-        design(name, wanted)
+    refused_past_the_limit(name, wanted, past, "shield")
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -171,11 +160,7 @@ def test_shifter_ratio_just_either_side(name, past):
     wanted = targets()
     wanted["shifter"]["width_max_um"] = found.parts["shifter.pull_down"].w
     wanted["shifter"]["strength_ratio"] = least * (1.01 if past else 0.99)
-    if past:
-        with pytest.raises(SizingError, match="level shifter"):
-            design(name, wanted)
-    else:
-        design(name, wanted)
+    refused_past_the_limit(name, wanted, past, "level shifter")
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -460,8 +445,4 @@ def test_full_scale_path_ten_millivolts_either_side(name, past):
     assert corner in ("ss_hot", "ss_cold")
     wanted = targets()
     wanted["bridge"]["bottom_drop_v"] += slack + (0.010 if past else -0.010)
-    if past:
-        with pytest.raises(SizingError, match="full-scale path"):
-            design(name, wanted)
-    else:
-        design(name, wanted)
+    refused_past_the_limit(name, wanted, past, "full-scale path")
