@@ -8,7 +8,7 @@ READY   := $(VENV)/installed
 KITS    := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts netlists cells tables sizes check test signoff clean
+.PHONY: all layouts netlists cells tables sizes check test signoff analysis clean
 
 all: layouts netlists
 
@@ -67,8 +67,18 @@ signoff: all
 	done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
-# tests first, then sign-off on a fresh build
-check: test signoff
+# own cross-checks of the sign-off runs: DNL and INL recomputed from every
+# sample's raw file against report.json, and every noise contribution
+analysis: $(READY)
+	@for kit in $(KITS); do \
+	    $(PYTHON) -m mould_stim.analysis dnl stim_$$kit --runs 200 > build/stim_$$kit.dnl.txt \
+	        || exit 1; \
+	    tail -n 1 build/stim_$$kit.dnl.txt; \
+	    $(PYTHON) -m mould_stim.analysis noise stim_$$kit --runs 5 || exit 1; \
+	done
+
+# tests first, then sign-off on a fresh build and the own cross-checks
+check: test signoff analysis
 
 clean:
 	rm -rf build

@@ -32,12 +32,14 @@ The findings and their cover are listed in the following table.
        SKY130, below 235.6 uA. Raising the outputs to the input's VSG
        instead costs 1.47 V of drop at SG13G2 ss_cold.
      - The input unit is cascoded and regulated to the outputs' VSD.
-     - In part. The mirror rule of mould_stim.sizing sizes the input
-       unit's wide-swing cascode bias for 0.30 V at tt and checks the input
-       VSD at every corner, and sizes the OTA that holds the outputs at the
-       input's VSD (doc/sizing.rst, section 4.3). The mirror schematic
-       brings the full_scale row at all corners and a bench print of input
-       and output VSD.
+     - On the schematic. The mirror rule of mould_stim.sizing sizes the
+       input unit's wide-swing cascode bias for 0.30 V at tt and the OTA
+       that holds the outputs at the input's VSD (doc/sizing.rst, section
+       4.3). The mirror template (cells/KIT/mirror.spice) carries them, the
+       full_scale row is met on the schematic at all corners of both kits,
+       and the fs bench prints the input and output VSD, which agree within
+       5 mV at every corner (doc/reports/schematic.rst, sections 3 and 4).
+       The row stays open until stim_core is laid out.
    * - 2
      - Bias diode drain not at VX
      - high
@@ -45,14 +47,16 @@ The findings and their cover are listed in the following table.
        (ss_cold) while the units sit at 0.30 V, so the unit-to-diode ratio
        spans 0.96 to 1.21.
      - A replica of the regulated cascode holds the diode drain at VX.
-     - In part. dac_bias brings the diode drain out (port XD) through a
-       replica of the unit's steering switch, so a replica cascode holds
-       it at VX. Rows unit_ratio and unit_off of both stim configurations
-       hold each unit to the diode with both drains at VX, at every corner
-       and at both ends of the VX range (bench unit, section 2). The
-       replica cascode is an ideal stand-in in that bench until the
-       regulated cascode is drawn, and the full_scale row and the diode
-       VDS print come with the DAC schematic.
+     - On the schematic. dac_bias brings the diode drain out through a
+       replica of the unit's steering switch, and the dac template holds it
+       at VX by a replica regulated cascode. On SG13G2 IREF enters through
+       an LV NMOS follower, because the diode's VGS lies near VX there and
+       left the replica cascode no VDS (doc/reports/schematic.rst, section
+       1). The fs bench prints the diode's VDS against a unit's, which
+       agree within 0.6 mV at every corner of both kits, and the full_scale
+       and full_scale_mismatch rows are met on the schematic. Rows
+       unit_ratio and unit_off still hold the unit against the diode at
+       both ends of the VX range.
    * - 3
      - Break-before-make on every switch change
      - high
@@ -88,8 +92,12 @@ The findings and their cover are listed in the following table.
        test_lv_stack_top_ten_millivolts_either_side and
        test_bias_points_against_a_second_simulation in
        tests/test_sizing_rules.py cover it, the second against ngspice at
-       every corner. The mirror brings the stress rows at code 0, the
-       DNL and INL rows at ss_cold and a print of the shield source.
+       every corner. On the schematic the fs bench prints the shield's
+       source, VSH and the LV cascode's VDS at every corner, the dnl bench
+       prints the shield's source at code 0 in all 200 runs, and the DNL
+       and INL rows are met at ss_cold (doc/reports/schematic.rst, section
+       4). The bleed sinks from VX beside the units, so the LV cascode
+       carries it too. The stress rows at code 0 come with the bridge.
    * - 6
      - SKY130 regulator above its ceiling at ss_cold
      - medium
@@ -104,8 +112,9 @@ The findings and their cover are listed in the following table.
        tests/test_sizing_rules.py moves the ceiling 10 mV past and inside
        the cascode's gate at ss_cold, and
        test_bias_points_against_a_second_simulation checks VX and the
-       cascode's gate against ngspice at every corner. The DNL and
-       INL rows at ss_cold come with the DAC schematic.
+       cascode's gate against ngspice at every corner. The DNL and INL
+       rows are met on the schematic at ss_cold on both kits
+       (doc/reports/schematic.rst, section 3).
    * - 7
      - Noise guard lets NaN through
      - medium
@@ -114,8 +123,14 @@ The findings and their cover are listed in the following table.
        trap with a fully-on nfet_g5v0d10v5.
      - Non-finite or negative contributions fail, and the bridge switch
        is held to 4kT gds within a factor of 2.
-     - Not covered yet. The noise analysis brings unit tests with a NaN,
-       a negative and a low contribution.
+     - In part. mould_stim.analysis.noise fails a non-finite or negative
+       contribution, a non-positive total and a contribution above the
+       total, and ``make analysis`` runs it on every corner's noise.raw of
+       both stim configurations. tests/test_analysis_noise.py covers a NaN,
+       a negative and a low contribution, and holds two resistors' noise
+       from ngspice to 4kT/R within 1e-3. The hand value of 4kT gds for the
+       bridge switch is written (noise.thermal, with tests just inside and
+       past both ends) and is applied when the bridge exists.
    * - 8
      - Weak-unit fault not drawable on SKY130
      - medium
@@ -128,7 +143,8 @@ The findings and their cover are listed in the following table.
        tests/test_sizing_rules.py holds 40 % of the sized width to the
        0.42 um minimum. The device sweep draws a 0.8/4.0 um nfet_01v8 and
        passes DRC, LVS and extraction with it (section 3). The fault
-       itself, failing spec:dnl_low, comes with the DAC array.
+       itself, failing spec:dnl_low, comes with the DAC array's layout and
+       is listed in signoff/pending.
    * - 9
      - Charge cross-check blind to solver error
      - medium
@@ -147,8 +163,10 @@ The findings and their cover are listed in the following table.
        fitted flicker-noise coefficient as well as from matching, and
        test_dac_unit_sigma_and_noise_by_hand in tests/test_sizing_rules.py
        recomputes the unit's sigma and the DAC's noise from the committed
-       coefficient rows. The noise row at all corners comes with the DAC
-       schematic.
+       coefficient rows. The noise row is met on the schematic at all
+       corners: 35 nA to 45 nA on SKY130 and 26 nA to 29 nA on SG13G2, the
+       bias diode giving about 95 % on SKY130 (doc/reports/schematic.rst,
+       section 3). The rules predicted 43 nA and 30 nA at the worst corner.
 
 2 Cases from the second review
 ==============================
@@ -175,8 +193,11 @@ will carry it. The cases are listed in the following table.
        section 4), so 2.40 % and 2.66 % per device. The DAC alone then
        spreads full scale by 2.44 % and 2.70 %, and the 5 % window is 2.05
        and 1.85 sigma, before the mirror input unit adds its own error.
-     - Sized, and listed in signoff/pending under full_scale_mismatch,
-       which the specification now holds. The sizing rules share a
+     - Met on the schematic, and listed in signoff/pending under
+       full_scale_mismatch until stim_core is laid out. Over 40 samples at
+       each of the five corners full scale spans 242.7 uA to 254.3 uA on
+       SKY130 and 241.8 uA to 255.9 uA on SG13G2 (doc/reports/schematic.rst,
+       section 3). The sizing rules share a
        full-scale spread of 1.25 % sigma at every corner between the
        mirror and the DAC (doc/sizing.rst, section 4.1). A bias diode of
        3 x 3 units in series and parallel, the first rule for this case,
@@ -202,14 +223,15 @@ will carry it. The cases are listed in the following table.
        from an equal shield. VSH is 1.77 V, below the 2.2 V to 3.0 V
        window, and the LV cascode is left 3.9 mV of VDS. The hand value is
        0 V, because the shield and the replica drop the same VGS.
-     - Sized, and listed in signoff/pending under the full_scale and DNL
-       rows, which the mirror brings. The chain stands on a copy of the VX
+     - Met on the schematic. The fs bench prints the LV cascode's VDS at
+       code 31, 0.46 V to 0.69 V on SKY130 and 0.27 V to 0.36 V on SG13G2,
+       with the real LV cascode in stim_core (doc/reports/schematic.rst,
+       section 4). The chain stands on a copy of the VX
        device and an LV NMOS allowance diode whose VGS clears the LV
        cascode's VDSAT by 50 mV at every corner; a replica of the LV
        cascode itself gave too little on SG13G2 at ff_hot, where its VGS
        fell 52 mV under its VDSAT. The window per corner and VSH are in
-       doc/sizing.rst, section 5. The mirror cell's bench includes the real
-       LV cascode rather than an ideal input sink.
+       doc/sizing.rst, section 5.
 
 3 Device sweep
 ==============

@@ -194,7 +194,13 @@ two-stage OTA with a PMOS-input first stage. Its NMOS output stage lets the
 cascode's gate rise to a load VDSAT below VDDL, because a single stage left
 no margin at ss_cold. The LV cascode is the narrowest that keeps its gate
 under the ceiling at every corner. The bias diode's replica regulated cascode
-is the main one scaled to one unit's current.
+is the main one scaled to one unit's current. On SKY130 IREF enters the gate
+line, which is the replica cascode's drain. On SG13G2 the unit's VGS lies
+near VX, so that drain would leave the replica cascode no VDS. IREF enters
+the gate of an LV NMOS follower instead, whose source is the gate line and
+which is biased by a unit copy of IREF, and the follower's VGS becomes the
+replica cascode's VDS. The follower is the narrowest device at the longest
+tabled length, which gives the largest VGS.
 
 4.5 Shield cascode and VSH chain
 --------------------------------
@@ -208,7 +214,11 @@ clears the LV cascode's VDSAT by 50 mV at every corner with the lowest top
 the smallest of 20 nA to 200 nA, for which the shield's source at code 0
 stays 0.1 V under the LV rating at every corner (finding 5). The bleed is a
 long copy of the unit source at the minimum width, scaled by W/L off the
-tabled lengths, so the code-0 check takes only half its nominal current. The
+tabled lengths, so the code-0 check takes only half its nominal current. It
+sinks from VX beside the units, so that the LV cascode carries it as well as
+the shield and no node of the regulated cascode floats at code 0. A bleed
+longer than the models' longest channel (20 um on SKY130) is a stack of
+equal devices, written as ``series`` in the sizing file. The
 bleed reaches the electrode through the mirror, and 16 times the bleed may
 take at most 1 % of full scale. The report gives VSH against its window per
 corner, the window being set by the LV cascode's saturation at code 31 and

@@ -12,6 +12,8 @@ from . import sizes as sizing
 # ============================================================================
 
 # Written apart from the layout code, so that LVS compares two descriptions.
+# A template is shared by both kits, or given per kit where the topology
+# differs. ${units}, ${codes} and the copy counts are filled in by render().
 TEMPLATES = {
     "dac_unit": """\
 * dac_unit: one unit source and its steering pair
@@ -30,9 +32,134 @@ XDIODE diode VB   VSS   VSS  ${nfet_lv} ${dac_bias}
 XREP   XD    VDDL diode VSS  ${nfet_lv} ${dac_switch}
 .ends dac_bias
 """,
+    "dac_array": """\
+* dac_array: 31 unit sources and the bias diode
+.subckt dac_array OUT ${codes} VB XD VDDL VSS
+${units}
+XBIAS VB XD VDDL VSS dac_bias
+.ends dac_array
+""",
+    "dac_regulator": {
+        "sky130": """\
+* dac_regulator: weak-inversion common source; VX is its own VGS
+.subckt dac_regulator X G VP VDDL VSS
+XAMP  G     X     VSS   VSS   ${nfet_lv} ${dac_regulator}
+XLOAD G     VP    VDDL  VDDL  ${pfet_lv} ${dac_regulator_load}
+.ends dac_regulator
+""",
+        "sg13g2": """\
+* dac_regulator: two-stage OTA holding X at the reference VR
+.subckt dac_regulator X G VR VP VDDL VSS
+* PMOS pair on an NMOS mirror, X on the diode side
+XTAIL tail  VP    VDDL  VDDL  ${pfet_lv} ${dac_amp_tail}
+XINX  d1    X     tail  tail  ${pfet_lv} ${dac_amp_pair}
+XINR  o1    VR    tail  tail  ${pfet_lv} ${dac_amp_pair}
+XLD1  d1    d1    VSS   VSS   ${nfet_lv} ${dac_amp_load}
+XLD2  o1    d1    VSS   VSS   ${nfet_lv} ${dac_amp_load}
+* common-source output stage
+XOUT  G     o1    VSS   VSS   ${nfet_lv} ${dac_amp_out}
+XOLD  G     VP    VDDL  VDDL  ${pfet_lv} ${dac_amp_out_load}
+.ends dac_regulator
+""",
+    },
+    "dac": {
+        "sky130": """\
+* dac: unit array, regulated cascode of the output, replica for the bias diode
+.subckt dac OUT ${codes} VB VP VDDL VSS
+XARRAY x     ${codes} VB xd VDDL VSS dac_array
+XCAS   OUT   g     x     VSS   ${nfet_lv} ${dac_cascode}
+XREG   x     g     VP    VDDL  VSS   dac_regulator
+* VB is the reference input; the replica holds the diode's drain at VX
+XREPC  VB    grep  xd    VSS   ${nfet_lv} ${dac_replica_cascode}
+XREPR  xd    grep  VP    VDDL  VSS   dac_regulator
+* clamp of IREF's node, off while the replica loop holds it
+XCLAMP VB    VB    VDDL  VSS   ${nfet_lv} ${dac_clamp}
+* standing bleed beside the units, through the LV cascode and the shield
+${bleed}
+.ends dac
+""",
+        "sg13g2": """\
+* dac: unit array, regulated cascode of the output, replica for the bias diode
+.subckt dac OUT ${codes} IREF VB VP VDDL VSS
+XARRAY x     ${codes} VB xd VDDL VSS dac_array
+XCAS   OUT   g     x     VSS   ${nfet_lv} ${dac_cascode}
+XREG   x     g     vr    VP    VDDL  VSS   dac_regulator
+* VB lies near VX here, so IREF enters a follower's gate a VGS above VB,
+* which leaves the replica cascode its drain-source voltage
+XREPC  IREF  grep  xd    VSS   ${nfet_lv} ${dac_replica_cascode}
+XREPR  xd    grep  vr    VP    VDDL  VSS   dac_regulator
+XFOL   VDDL  IREF  VB    VSS   ${nfet_lv} ${dac_follower}
+XFOLS  VB    VB    VSS   VSS   ${nfet_lv} ${bias_sink}
+* clamp of IREF's node, off while the replica loop holds it
+XCLAMP IREF  IREF  VDDL  VSS   ${nfet_lv} ${dac_clamp}
+* VX reference shared by both regulators
+XREFS  vr    VP    VDDL  VDDL  ${pfet_lv} ${bias_lv_pdiode} m=${reference_copies}
+XREF   vr    vr    VSS   VSS   ${nfet_lv} ${dac_reference}
+* standing bleed beside the units, through the LV cascode and the shield
+${bleed}
+.ends dac
+""",
+    },
+    "stim_bias": """\
+* stim_bias: unit copies of IREF for the LV PMOS, HV PMOS and HV NMOS lines
+.subckt stim_bias VB VP VPH VNH ICB VDDL VDDH VSS
+* LV PMOS line
+XSLP  VP    VB    VSS   VSS   ${nfet_lv} ${bias_sink}
+XLPD  VP    VP    VDDL  VDDL  ${pfet_lv} ${bias_lv_pdiode}
+* HV PMOS line, its sink under an HV cascode
+XSHP  shp   VB    VSS   VSS   ${nfet_lv} ${bias_sink}
+XSHPC VPH   VDDL  shp   VSS   ${nfet_hv} ${bias_sink_cascode}
+XHPD  VPH   VPH   VDDH  VDDH  ${pfet_hv} ${bias_hv_pdiode}
+* HV NMOS line
+XHPC  VNH   VPH   VDDH  VDDH  ${pfet_hv} ${bias_hv_pdiode}
+XHND  VNH   VNH   VSS   VSS   ${nfet_hv} ${bias_hv_ndiode}
+* sink of the mirror's cascode bias
+XSCB  scb   VB    VSS   VSS   ${nfet_lv} ${bias_sink} m=${cascode_bias_copies}
+XSCBC ICB   VDDL  scb   VSS   ${nfet_hv} ${bias_sink_cascode} m=${cascode_bias_copies}
+.ends stim_bias
+""",
+    "mirror": """\
+* mirror: 1:16 regulated-cascode mirror, shield cascode and VSH chain
+.subckt mirror TOP OUT VPH VNH ICB VDDH VSS
+* input unit, its cascode from the wide-swing bias, gate from the cascode's drain
+XIN   nin   gate  VDDH  VDDH  ${pfet_hv} ${mirror_unit}
+XINC  gate  ICB   nin   VDDH  ${pfet_hv} ${mirror_cascode}
+XCB   ICB   ICB   VDDH  VDDH  ${pfet_hv} ${mirror_cascode_bias}
+* output units and their cascodes
+${outputs}
+* OTA holding the outputs' drain at the input's, behind two followers
+XFI   VDDH  nin   fin   VSS   ${nfet_hv} ${mirror_amp_follower}
+XFIS  fin   VNH   VSS   VSS   ${nfet_hv} ${mirror_amp_follower_sink}
+XFO   VDDH  nout  fout  VSS   ${nfet_hv} ${mirror_amp_follower}
+XFOS  fout  VNH   VSS   VSS   ${nfet_hv} ${mirror_amp_follower_sink}
+XPI   d1    fin   tail  VSS   ${nfet_hv} ${mirror_amp_pair}
+XPO   vco   fout  tail  VSS   ${nfet_hv} ${mirror_amp_pair}
+XLD1  d1    d1    VDDH  VDDH  ${pfet_hv} ${mirror_amp_load}
+XLD2  vco   d1    VDDH  VDDH  ${pfet_hv} ${mirror_amp_load}
+XTAIL tail  VNH   VSS   VSS   ${nfet_hv} ${mirror_amp_tail}
+* shield cascode over the top of the LV stack
+XSH   gate  vsh   TOP   VSS   ${nfet_hv} ${shield_device}
+* VSH chain: HV diode, drain-source allowance, VX copy
+XCHF  vsh   VPH   VDDH  VDDH  ${pfet_hv} ${bias_hv_pdiode} m=${chain_copies}
+XCHH  vsh   vsh   cha   VSS   ${nfet_hv} ${shield_chain_hv}
+XCHL  cha   cha   chb   VSS   ${nfet_lv} ${shield_chain_lv}
+XCHV  chb   chb   VSS   VSS   ${nfet_lv} ${shield_chain_vx}
+.ends mirror
+""",
+    "stim_core": """\
+* stim_core: DAC, bias tree and mirror; the bridge will switch EA and EB
+.subckt stim_core VDDL VDDH VSS IREF ${codes} EA EB
+XBIAS ${vb}  vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
+XDAC  top   ${codes} ${reference} vp VDDL VSS dac
+XMIR  top   EA    vph   vnh   icb   VDDH  VSS   mirror
+.ends stim_core
+""",
 }
 
 CELLS = tuple(TEMPLATES)
+
+UNITS = 31
+OUTPUTS = 16
 
 # one device of the primitive sweep
 DEVICE = """\
@@ -57,13 +184,69 @@ def size_text(kit, size):
     raise ValueError(f"no parameter form for kit {kit.name}")
 
 
-def render(kit, cell, parts=None):
+def template(kit, cell):
+    entry = TEMPLATES[cell]
+    if isinstance(entry, dict):
+        try:
+            return entry[kit.name]
+        except KeyError:
+            raise ValueError(f"{cell}: no template for kit {kit.name}") from None
+    return entry
+
+
+def copies(currents, name):
+    """Whole unit copies of IREF that a bias current takes."""
+    try:
+        count = currents[name] / currents["bias.unit"]
+    except KeyError as error:
+        raise ValueError(f"no current {error} in the sizing file") from None
+    if count < 1 or abs(count - round(count)) > 1e-6:
+        raise ValueError(f"{name} is {count:g} unit copies, not a whole number")
+    return round(count)
+
+
+def stack(name, drain, gate, source, model, size, count):
+    """Equal devices in series, drain to source, bodies at VSS."""
+    nodes = [drain] + [f"{name.lower()}{index}" for index in range(1, count)] + [source]
+    return "\n".join(f"{name}{index + 1:<3d} {nodes[index]:<5s} {gate:<5s} {nodes[index + 1]:<5s} "
+                     f"VSS   {model} {size}" for index in range(count))
+
+
+def fillers(kit, parts, currents):
+    """Values the templates take besides the device sizes."""
+    codes = " ".join(f"T{index}" for index in range(UNITS))
+    units = "\n".join(f"XU{index:<3d} OUT   T{index:<3d} VB    VDDL  VSS   dac_unit"
+                      for index in range(UNITS))
+    outputs = "\n".join(
+        f"XO{index:<3d} nout  gate  VDDH  VDDH  ${{pfet_hv}} ${{mirror_unit}}\n"
+        f"XOC{index:<2d} OUT   vco   nout  VDDH  ${{pfet_hv}} ${{mirror_cascode}}"
+        for index in range(1, OUTPUTS + 1))
+    bleed = parts["shield.bleed"] if "shield.bleed" in parts else None
+    # SKY130 takes IREF on the gate line itself, SG13G2 through a follower
+    reference = {"sky130": ("IREF", "IREF"), "sg13g2": ("IREF vb", "vb")}[kit.name]
+    values = {"codes": codes, "units": units, "outputs": outputs,
+              "reference": reference[0], "vb": reference[1],
+              "cascode_bias_copies": copies(currents, "mirror.cascode_bias"),
+              "chain_copies": copies(currents, "shield.chain")}
+    if bleed:
+        values["bleed"] = stack("XBL", "x", "VB", "VSS", kit.model("nfet_lv"),
+                                size_text(kit, bleed), bleed.get("series", 1))
+    if "dac.reference" in currents:
+        values["reference_copies"] = copies(currents, "dac.reference")
+    return values
+
+
+def render(kit, cell, parts=None, currents=None):
     parts = parts if parts is not None else sizing.load(kit)
+    currents = currents if currents is not None else sizing.currents(kit)
     values = {role: kit.model(role) for role in kit.devices}
     values.update({name.replace(".", "_"): size_text(kit, size)
                    for name, size in parts.items()})
+    text = template(kit, cell)
     try:
-        body = Template(TEMPLATES[cell]).substitute(values)
+        # the fillers hold placeholders of their own, so fill twice
+        text = Template(text).safe_substitute(fillers(kit, parts, currents))
+        body = Template(text).substitute(values)
     except KeyError as error:
         raise ValueError(f"{cell}: no value for {error} in the sizing file") from None
     generator = "mould_stim.netlist"
@@ -82,7 +265,8 @@ def write(kit, folder, sweep=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parts = sizing.load(kit)
-    texts = {cell: render(kit, cell, parts) for cell in CELLS}
+    currents = sizing.currents(kit)
+    texts = {cell: render(kit, cell, parts, currents) for cell in CELLS}
     for cell, (role, size) in (sweep or {}).items():
         texts[cell] = render_device(kit, cell, role, size)
     written = []

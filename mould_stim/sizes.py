@@ -63,4 +63,7 @@ def _size(source, name, size):
         raise SizesError(f"{source}: {name} has nf={nf!r}, not a whole number")
     if w <= 0 or l <= 0 or nf < 1:
         raise SizesError(f"{source}: {name} has w={w}, l={l}, nf={nf}")
-    return {"w": w, "l": l, "nf": nf}
+    series = size.get("series", 1)
+    if not isinstance(series, int) or isinstance(series, bool) or series < 1:
+        raise SizesError(f"{source}: {name} has series={series!r}, not a whole number of devices")
+    return {"w": w, "l": l, "nf": nf, "series": series}

@@ -16,7 +16,7 @@ def subckt_ports(text, cell):
 
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-@pytest.mark.parametrize("cell", netlist.CELLS)
+@pytest.mark.parametrize("cell", sorted(dac.PORTS))
 def test_template_ports_match_the_layout_ports(name, cell):
     text = netlist.render(kits.get(name), cell)
     assert subckt_ports(text, cell) == dac.PORTS[cell]
@@ -47,3 +47,73 @@ def test_missing_size_fails():
     del parts["dac.switch"]
     with pytest.raises(ValueError, match="dac_switch"):
         netlist.render(kit, "dac_unit", parts)
+
+
+# ============================================================================
+# Core templates
+# ============================================================================
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_array_and_mirror_hold_their_units(name):
+    kit = kits.get(name)
+    array = instances(netlist.render(kit, "dac_array"))
+    units = [line for line in array if line[-1] == "dac_unit"]
+    assert len(units) == 31
+    assert sorted(line[2] for line in units) == sorted(f"T{index}" for index in range(31))
+    mirror = netlist.render(kit, "mirror")
+    unit = netlist.size_text(kit, sizes.load(kit)["mirror.unit"])
+    assert mirror.count(unit) == 17
+
+
+@pytest.mark.parametrize("name, copies", [("sky130", 11), ("sg13g2", 6)])
+def test_cascode_bias_takes_whole_copies_of_iref(name, copies):
+    kit = kits.get(name)
+    text = netlist.render(kit, "stim_bias")
+    assert f"m={copies}" in text
+    currents = sizes.currents(kit)
+    assert copies * currents["bias.unit"] == pytest.approx(currents["mirror.cascode_bias"])
+
+
+def test_copies_refuse_a_fraction_of_iref():
+    with pytest.raises(ValueError, match="not a whole number"):
+        netlist.copies({"bias.unit": 0.5, "mirror.cascode_bias": 1.25}, "mirror.cascode_bias")
+    with pytest.raises(ValueError, match="no current"):
+        netlist.copies({"bias.unit": 0.5}, "mirror.cascode_bias")
+
+
+def test_bleed_beyond_the_longest_channel_is_a_stack():
+    kit = kits.get("sky130")
+    parts = sizes.load(kit)
+    assert parts["shield.bleed"]["series"] == 2
+    assert parts["shield.bleed"]["l"] <= kit.rule("nfet_lv.lmax")
+    bleed = [line for line in instances(netlist.render(kit, "dac"))
+             if line[0].startswith("XBL")]
+    assert [line[1:4] for line in bleed] == [["x", "VB", "xbl1"], ["xbl1", "VB", "VSS"]]
+
+
+def test_kit_topologies_differ_where_the_sizing_says():
+    sky = netlist.render(kits.get("sky130"), "dac_regulator")
+    ihp = netlist.render(kits.get("sg13g2"), "dac_regulator")
+    assert ".subckt dac_regulator X G VP VDDL VSS" in sky
+    assert ".subckt dac_regulator X G VR VP VDDL VSS" in ihp
+    assert "XFOL " in netlist.render(kits.get("sg13g2"), "dac")
+    assert "XFOL " not in netlist.render(kits.get("sky130"), "dac")
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_core_ports(name):
+    text = netlist.render(kits.get(name), "stim_core")
+    codes = tuple(f"T{index}" for index in range(31))
+    assert subckt_ports(text, "stim_core") == ("VDDL", "VDDH", "VSS", "IREF", *codes, "EA", "EB")
+
+
+def test_unknown_kit_template_fails():
+    class Other:
+        name = "nokit"
+    with pytest.raises(ValueError, match="no template for kit nokit"):
+        netlist.template(Other(), "dac")

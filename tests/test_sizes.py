@@ -56,7 +56,9 @@ def test_wrong_kit_fails(tmp_path):
 
 @pytest.mark.parametrize("entry", ["w = 2\nl = 4", "w = 2\nl = 'x'\nnf = 1",
                                    "w = 0\nl = 4\nnf = 1", "w = 2\nl = 4\nnf = 0",
-                                   "w = 2\nl = 4\nnf = 1.7"])
+                                   "w = 2\nl = 4\nnf = 1.7",
+                                   "w = 2\nl = 4\nnf = 1\nseries = 0",
+                                   "w = 2\nl = 4\nnf = 1\nseries = 1.5"])
 def test_bad_entry_fails(tmp_path, entry):
     bad = tmp_path / "sizes.toml"
     bad.write_text(f'kit = "sky130"\n[dac.unit]\n{entry}\n')

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import copy
+import dataclasses
 import math
 import shutil
 from pathlib import Path
@@ -446,3 +447,12 @@ def test_full_scale_path_ten_millivolts_either_side(name, past):
     wanted = targets()
     wanted["bridge"]["bottom_drop_v"] += slack + (0.010 if past else -0.010)
     refused_past_the_limit(name, wanted, past, "full-scale path")
+
+
+@pytest.mark.parametrize("longest, stack, length", [(32.0, 1, 32.0), (31.99, 2, 16.0)])
+def test_bleed_past_the_longest_channel_is_a_stack(longest, stack, length):
+    kit = kits.get("sky130")
+    bounded = dataclasses.replace(kit, rules={**kit.rules, "nfet_lv.lmax": longest})
+    bleed = rules.size(bounded).parts["shield.bleed"]
+    assert (bleed.series, bleed.l) == (stack, pytest.approx(length))
+    assert bleed.l <= longest

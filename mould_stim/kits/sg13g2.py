@@ -93,6 +93,7 @@ RULES = {
     "row.gap":                  0.40,
     "nfet_lv.wmin":             0.15,
     "nfet_lv.lmin":             0.13,
+    "nfet_lv.lmax":             20.0,       # held to the SKY130 models' longest bin
     "pfet_lv.wmin":             0.15,
     "pfet_lv.lmin":             0.13,
     "nfet_hv.wmin":             0.30,

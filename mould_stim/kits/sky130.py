@@ -115,6 +115,7 @@ RULES = {
     "row.gap":                  0.40,
     "nfet_lv.wmin":             0.42,
     "nfet_lv.lmin":             0.15,
+    "nfet_lv.lmax":             20.0,       # longest channel the models bin
     "pfet_lv.wmin":             0.42,
     "pfet_lv.lmin":             0.15,
     "nfet_hv.wmin":             0.42,

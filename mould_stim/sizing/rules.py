@@ -17,6 +17,7 @@ class Device:
     w: float
     l: float
     nf: int = 1
+    series: int = 1             # equal devices stacked drain to source
 
 
 @dataclass
@@ -729,6 +730,31 @@ def replica_cascode(ctx, design, cascode):
     design.parts["dac.replica_cascode"] = Device("nfet_lv", width, cascode.l)
 
 
+def gate_follower(ctx, design):
+    """LV NMOS follower between IREF's node and the gate line (SG13G2).
+
+    The bias diode's VGS lies near VX on SG13G2, so a replica cascode whose
+    drain is the gate line would have no drain-source voltage. The follower
+    lifts IREF's node a VGS above the gate line, and the narrowest, longest
+    tabled device gives the largest lift. A unit copy of IREF biases it.
+    """
+    table = ctx.table("nfet_lv")
+    design.parts["dac.follower"] = Device("nfet_lv", ctx.wmin("nfet_lv"), max(table.lengths))
+
+
+def reference_clamp(ctx, design):
+    """LV NMOS diode from IREF's node to VDDL, off in operation.
+
+    IREF's node is held only by the replica loop, and ngspice finds DC points
+    with it at 123 V, where a cascode carries IREF by drain-induced leakage.
+    The clamp bounds it a threshold above VDDL, as the pad's protection
+    would. It is the weakest tabled device, whose leakage at zero VGS is
+    least.
+    """
+    table = ctx.table("nfet_lv")
+    design.parts["dac.clamp"] = Device("nfet_lv", ctx.wmin("nfet_lv"), max(table.lengths))
+
+
 # ============================================================================
 # Shield cascode, its VSH replica chain and the bleed
 # ============================================================================
@@ -774,14 +800,21 @@ def shield(ctx, design, vx, cascode, vx_device, vx_current):
 
     # bleed: a long copy of the unit source from VB, at the minimum width. It
     # scales by W/L off the tables' lengths, so the code-0 check takes only a
-    # share of it
+    # share of it. Past the models' longest channel it is a stack of equal
+    # devices
     unit = design.parts["dac.unit"]
     bleed_w = ctx.wmin("nfet_lv")
     unit_current = ctx.target("dac", "unit_current_ua") * 1e-6
     assured = ctx.target("shield", "bleed_assured_share")
+    longest = ctx.kit.rule("nfet_lv.lmax")
 
     def bleed_length(bleed):
-        return ctx.kit.snap_up(bleed_w * unit.l / unit.w * unit_current / bleed)
+        return bleed_w * unit.l / unit.w * unit_current / bleed
+
+    def bleed_device(bleed):
+        total = bleed_length(bleed)
+        stack = math.ceil(total / longest - 1e-9)
+        return Device("nfet_lv", bleed_w, ctx.kit.snap_up(total / stack), series=stack)
 
     def points(w, bleed, corner):
         c = corner.name
@@ -839,7 +872,7 @@ def shield(ctx, design, vx, cascode, vx_device, vx_current):
     design.parts["shield.chain_vx"] = Device(vx_device.role,
                                              ctx.kit.snap_up(vx_device.w * chain / vx_current),
                                              vx_device.l)
-    design.parts["shield.bleed"] = Device("nfet_lv", bleed_w, bleed_length(bleed))
+    design.parts["shield.bleed"] = bleed_device(bleed)
     design.currents["shield.chain"] = chain * 1e6
     design.currents["shield.bleed"] = bleed * 1e6
 
@@ -985,6 +1018,9 @@ def size(kit, root=spice.ROOT, targets=None):
     bias_sinks(ctx, design)
     vx, cascode, vx_device, vx_current = regulator(ctx, design)
     replica_cascode(ctx, design, cascode)
+    if ctx.target("regulator", "topology") == "reference-two-stage":
+        gate_follower(ctx, design)
+    reference_clamp(ctx, design)
     steering(ctx, design, vx)
     shield(ctx, design, vx, cascode, vx_device, vx_current)
     bridge(ctx, design)
@@ -1021,6 +1057,8 @@ def render(design):
                   f"w        = {device.w:g}",
                   f"l        = {device.l:g}",
                   f"nf       = {device.nf}"]
+        if device.series > 1:
+            lines.append(f"series   = {device.series}")
     lines += ["", "# " + "=" * 76, "# Bias currents, uA", "# " + "=" * 76, "", "[currents]"]
     width = max(len(name) for name in design.currents) + 2
     for name, value in design.currents.items():

@@ -1,0 +1,32 @@
+* drop: smallest VDDH - V(EA) at code 31 that keeps the current within 1 %
+
+.param iref = 0.5u
+
+* supplies and reference
+VDDL vddl 0 {vdd}
+VDDH vddh 0 {vddh}
+IREF 0 iref {iref}
+
+* every thermometer line high
+VT t 0 {vdd}
+XDUT vddl vddh 0 iref t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t ea eb stim_core
+
+* a swept source in place of the load, returned to VSS until the bridge exists
+VLOAD ea eb 0
+VRET eb 0 0
+
+.control
+set numdgt = 12
+op
+let top = v(vddh)
+set vtop = "$&top"
+dc VLOAD 0.1 $vtop 0.005
+let iload = i(vload)
+let ilow = iload[0]
+let floor = 0.99 * ilow
+meas dc vedge when iload = $&floor fall = 1
+let vdrop_v = $vtop - vedge
+let ilow_ua = 1e6 * ilow
+print vdrop_v ilow_ua
+.endc
+.end

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# analysis/__init__.py    checks of the sign-off benches' ngspice results
+# ----------------------------------------------------------------------------
+
+
+class AnalysisError(ValueError):
+    pass

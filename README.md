@@ -18,9 +18,14 @@ set-up and test:
 `make` creates a Python venv in build/venv (it sees the machine's klayout
 and numpy and adds pytest), then writes every layout of both kits to
 build/KIT/gds and every schematic netlist to build/KIT/spice. `make check`
-runs the tests and then `signoff run` on every configuration in signoff/,
-and fails if any run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI runs
-`bash .ci/run`, which calls `make check` and prints signoff/pending.
+runs the tests, then `signoff run` on every configuration in signoff/, and
+fails if any run ends in SIGNOFF FAIL or SIGNOFF ERROR. It ends with `make
+analysis`, the project's own cross-checks of those runs: DNL and INL are
+recomputed with numpy from the raw file of each of the 200 dnl runs per kit
+and held to report.json, and every noise contribution of the noise bench
+must be finite and not negative. CI runs `bash .ci/run`, which calls `make
+check` and prints signoff/pending. On 8 cores the two stim configurations
+take about 15 minutes each.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
@@ -65,10 +70,10 @@ The folders are listed in the following table.
 
 | Folder | Contents |
 |---|---|
-| mould_stim/ | the library: kits, devices, router, blocks, netlist templates, build |
+| mould_stim/ | the library: kits, devices, router, blocks, netlist templates, build, sizing, analysis |
 | design/ | targets of the sizing rules; per kit, device tables, the generated sizing file and the device-sweep file |
 | cells/KIT/ | schematic netlists, generated from the templates |
-| benches/ | ngspice decks, shared by both kits |
+| benches/ | ngspice decks, shared by both kits: unit, dnl, fs, drop, noise |
 | signoff/ | configurations, the copied locked limits, pending |
 | tests/ | pytest |
 | doc/ | design review, sizing, reports and studies |
@@ -80,7 +85,11 @@ The DAC unit source (dac_unit) and the bias diode (dac_bias) are drawn on
 both kits at those sizes, and pass drc, lvs and pex in
 `signoff run signoff/stim_sky130.toml` and
 `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
-doc/reports/unit.rst. The device sweep of the primitive library passes the
-same checks in the two prims configurations. Every other row, cell and fault
-of the core stands in signoff/pending, and doc/design_review.rst says what
-covers each finding of the plan's review.
+doc/reports/unit.rst. The schematic of stim_core (DAC, bias tree, mirror and
+shield cascode) meets the DNL, INL, full-scale, noise and, on SG13G2, drop
+rows at all five corners on the schematic, and SKY130 misses the drop row at
+ff_cold (doc/reports/schematic.rst). Those rows stay open until stim_core is
+laid out. The device sweep of the primitive library passes drc, lvs and pex
+in the two prims configurations. Every other row, cell and fault of the core
+stands in signoff/pending, and doc/design_review.rst says what covers each
+finding of the plan's review.
