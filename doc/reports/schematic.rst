@@ -44,8 +44,9 @@ carries them (doc/sizing.rst, sections 4.4 and 4.5).
   its amplifier sat at VDDL and the diode drain stood 7 mV to 13 mV off the
   units' drain. IREF now enters the gate of an LV NMOS follower whose source
   is the gate line. An amplifier that drove the gate line directly was tried
-  first. It is biased from that same line, and ngspice found a state with no
-  current at ss_cold.
+  first. It is biased from that same line: without a start device ngspice
+  found the state with no current at tt, and with one it found 594 uA at
+  ss_cold and no operating point at ff_cold.
 - The bleed sinks from x beside the units, not from the shield's source. At
   code 0 the LV cascode then carries it too, and no node of the regulated
   cascode floats.

@@ -24,8 +24,9 @@ analysis`, the project's own cross-checks of those runs: DNL and INL are
 recomputed with numpy from the raw file of each of the 200 dnl runs per kit
 and held to report.json, and every noise contribution of the noise bench
 must be finite and not negative. CI runs `bash .ci/run`, which calls `make
-check` and prints signoff/pending. On 8 cores the two stim configurations
-take about 15 minutes each.
+check` and prints signoff/pending. On 8 cores the stim configurations take
+about 10 minutes (SG13G2) and 14 minutes (SKY130), and the whole CI run
+about 30 minutes.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
