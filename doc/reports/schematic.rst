@@ -53,7 +53,8 @@ carries them (doc/sizing.rst, sections 4.4 and 4.5).
 - The SKY130 bleed (0.42/32 um) is longer than the models' longest bin
   (20 um) and failed to load. It is a stack of two 0.42/16 um devices.
 - IREF's node is held only by the replica loop. In a first sign-off run,
-  SKY130 sample 32 at ss_hot solved three codes with that node at 123 V,
+  SKY130 sample 32 at ss_hot solved three codes with that node at 123 V
+  (read by rerunning that sample's deck with the node printed),
   where the replica cascode carries IREF by drain-induced leakage, and those
   codes read 3.4 uA low at the electrode (DNL of +0.47 and -0.48 LSB, INL of
   -0.40 LSB). A rerun at reltol 1e-4 and 1e-5 gave the same points. An LV
@@ -90,7 +91,9 @@ whole code per step moves a unit's current from the dump node to the output
 in one Newton solve, which fell back to gmin stepping at every code and took
 80 s a run. With 32 sub-steps a code it takes 12 s. SKY130, run in the kit's
 HSPICE mode, needed gmin stepping at every point whatever the step, so it
-takes whole codes (7 s a run). The deck tells the kits apart by VDDH.
+takes whole codes (7 s a run). The deck tells the kits apart by VDDH. The
+times are of ``signoff sim signoff/stim_KIT.toml dnl --corner tt --schematic
+--samples 0``.
 
 The fs bench also prints the bias points of the review: the input and output
 VSD of the mirror units (finding 1), the bias diode's VDS against a unit's
@@ -184,7 +187,9 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   models at 5.2 V source-drain, read as isub of one cascode, 0.23 uA) is
   3.7 uA. The current falls back by 1 % at V(EA) = 0.58 V, while the other
   corners hold it to within 1 % up to 0.20 V to 0.37 V under VDDH. Three
-  other cascode lengths were run at ff_cold: 0.5 um (5.17 V) and 4 um
+  other cascode lengths were run at ff_cold, by rerunning the drop deck of
+  that sign-off run with the output cascodes' W and L edited in its netlist
+  (the fs deck at ss_hot for 2 um): 0.5 um (5.17 V) and 4 um
   (4.87 V) missed as well, and 2 um met the row there (0.20 V) but its
   substrate current of 1.5 uA per cascode raised full scale to 273 uA at
   ss_hot. The cascode stays at 1 um, the row stays in signoff/pending
