@@ -146,14 +146,24 @@ XCHL  cha   cha   chb   VSS   ${nfet_lv} ${shield_chain_lv}
 XCHV  chb   chb   VSS   VSS   ${nfet_lv} ${shield_chain_vx}
 .ends mirror
 """,
-    "stim_core": """\
+    "stim_core": {
+        "sky130": """\
 * stim_core: DAC, bias tree and mirror; the bridge will switch EA and EB
 .subckt stim_core VDDL VDDH VSS IREF ${codes} EA EB
-XBIAS ${vb}  vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
-XDAC  top   ${codes} ${reference} vp VDDL VSS dac
+XBIAS IREF  vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
+XDAC  top   ${codes} IREF vp VDDL VSS dac
 XMIR  top   EA    vph   vnh   icb   VDDH  VSS   mirror
 .ends stim_core
 """,
+        "sg13g2": """\
+* stim_core: DAC, bias tree and mirror; the bridge will switch EA and EB
+.subckt stim_core VDDL VDDH VSS IREF ${codes} EA EB
+XBIAS vb    vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
+XDAC  top   ${codes} IREF vb vp VDDL VSS dac
+XMIR  top   EA    vph   vnh   icb   VDDH  VSS   mirror
+.ends stim_core
+""",
+    },
 }
 
 CELLS = tuple(TEMPLATES)
@@ -222,10 +232,7 @@ def fillers(kit, parts, currents):
         f"XOC{index:<2d} OUT   vco   nout  VDDH  ${{pfet_hv}} ${{mirror_cascode}}"
         for index in range(1, OUTPUTS + 1))
     bleed = parts["shield.bleed"] if "shield.bleed" in parts else None
-    # SKY130 takes IREF on the gate line itself, SG13G2 through a follower
-    reference = {"sky130": ("IREF", "IREF"), "sg13g2": ("IREF vb", "vb")}[kit.name]
     values = {"codes": codes, "units": units, "outputs": outputs,
-              "reference": reference[0], "vb": reference[1],
               "cascode_bias_copies": copies(currents, "mirror.cascode_bias"),
               "chain_copies": copies(currents, "shield.chain")}
     if bleed:
