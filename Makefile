@@ -7,8 +7,14 @@ PYTHON  := $(VENV)/bin/python
 READY   := $(VENV)/installed
 KITS    := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := build/rtl
+FORMAL  := build/formal
 
-.PHONY: all layouts netlists cells tables sizes check test signoff analysis clean
+# ngspice starts a second OpenMP thread per run even with num_threads=1 in
+# its .spiceinit; the limit keeps every run to one thread
+export OMP_THREAD_LIMIT := 1
+
+.PHONY: all layouts netlists cells tables sizes rtl rtl-test proofs check test signoff analysis clean
 
 all: layouts netlists
 
@@ -48,11 +54,41 @@ sizes: $(READY)
 	    $(PYTHON) -m mould_stim.sizing sizes $$kit || exit 1; \
 	done
 
+# bridge controller for ngspice's d_cosim
+rtl: $(RTL)/bridge_ctrl.vvp
+
+$(RTL)/bridge_ctrl.vvp: rtl/bridge_ctrl.v
+	@mkdir -p $(RTL)
+	iverilog -g2005 -o $@ $<
+
+# the testbench's last line is its verdict
+rtl-test:
+	@mkdir -p $(RTL)
+	iverilog -g2005 -o $(RTL)/bridge_ctrl_tb.vvp rtl/bridge_ctrl.v tb/bridge_ctrl_tb.v
+	@vvp -n $(RTL)/bridge_ctrl_tb.vvp | tee $(RTL)/bridge_ctrl_tb.txt; \
+	test "$$(tail -n 1 $(RTL)/bridge_ctrl_tb.txt)" = "TB PASS"
+
+# every task of the proof file must end in PASS, so a time-out, UNKNOWN or
+# a missing status fails; sby takes its file paths from the project root
+proofs:
+	@rm -rf $(FORMAL)/bridge_ctrl_*; mkdir -p $(FORMAL)
+	@tasks=$$(sby --dumptasks tb/bridge_ctrl.sby); \
+	sby -f --prefix $(FORMAL)/bridge_ctrl tb/bridge_ctrl.sby > $(FORMAL)/bridge_ctrl.txt 2>&1; \
+	rc=$$?; failed=""; \
+	for task in $$tasks; do \
+	    set -- $$(cat $(FORMAL)/bridge_ctrl_$$task/status 2>/dev/null); \
+	    echo "$$task: $${1:-no status} ($${3:-?} s)"; \
+	    [ "$$1" = PASS ] || failed="$$failed $$task"; \
+	done; \
+	if [ -z "$$tasks" ] || [ $$rc -ne 0 ] || [ -n "$$failed" ]; then \
+	    echo "proofs failed:$${failed:- sby exit $$rc}"; exit 1; \
+	fi
+
 test: $(READY)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs; the target fails if any ends in SIGNOFF FAIL or ERROR
-signoff: all
+signoff: all rtl
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -68,17 +104,21 @@ signoff: all
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 # own cross-checks of the sign-off runs: DNL and INL recomputed from every
-# sample's raw file against report.json, and every noise contribution
+# sample's raw file against report.json, every noise contribution and the
+# bottom switch's thermal noise, and the charge of every round with the
+# code-1 rounds rerun a decade tighter
 analysis: $(READY)
 	@for kit in $(KITS); do \
 	    $(PYTHON) -m mould_stim.analysis dnl stim_$$kit --runs 200 > build/stim_$$kit.dnl.txt \
 	        || exit 1; \
 	    tail -n 1 build/stim_$$kit.dnl.txt; \
 	    $(PYTHON) -m mould_stim.analysis noise stim_$$kit --runs 5 || exit 1; \
+	    $(PYTHON) -m mould_stim.analysis charge stim_$$kit --runs 10 || exit 1; \
 	done
 
-# tests first, then sign-off on a fresh build and the own cross-checks
-check: test signoff analysis
+# tests, the controller's testbench and proofs, then sign-off on a fresh
+# build and the own cross-checks
+check: test rtl-test proofs signoff analysis
 
 clean:
 	rm -rf build

@@ -48,12 +48,13 @@ BT27 t27 0 V = {vdd} * min(max(V(code) - 27, 0), 1)
 BT28 t28 0 V = {vdd} * min(max(V(code) - 28, 0), 1)
 BT29 t29 0 V = {vdd} * min(max(V(code) - 29, 0), 1)
 BT30 t30 0 V = {vdd} * min(max(V(code) - 30, 0), 1)
-XDUT vddl vddh 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 ea eb stim_core
+* bridge held in the anodic phase: PA and NB closed
+VON on 0 {vdd}
+XDUT vddl vddh 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 on 0 0 on 0 ea eb stim_core
 
-* load: RS alone, returned to VSS until the bridge exists
+* load: RS alone, returned through NB
 VSENSE ea ers 0
 RS ers eb 4.7k
-VRET eb 0 0
 
 .control
 set numdgt = 12

@@ -9,12 +9,13 @@ IREF 0 iref {iref}
 
 * every thermometer line high
 VT t 0 {vdd}
-XDUT vddl vddh 0 iref t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t ea eb stim_core
+* bridge held in the anodic phase: PA and NB closed
+VON on 0 {vdd}
+XDUT vddl vddh 0 iref t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t t on 0 0 on 0 ea eb stim_core
 
-* load: RS alone, returned to VSS until the bridge exists
+* load: RS alone, returned through NB
 VSENSE ea ers 0
 RS ers eb 4.7k
-VRET eb 0 0
 
 .control
 op

@@ -66,8 +66,18 @@ The findings and their cover are listed in the following table.
        kicks about 21 pC into the electrode.
      - Phase pairs change on one edge, DUMP is make-before-break, and
        break-before-make holds only within a leg and between phase pairs.
-     - Not covered yet. The state machine brings its SymbiYosys
-       properties, and the bridge the charge and stress rows.
+     - On the schematic and in the proofs. rtl/bridge_ctrl.v closes and
+       opens each phase pair on one edge and keeps DUMP closed in the first
+       and last cycle of each phase. tb/bridge_ctrl.sby proves, over any
+       inputs, no leg shoot-through, break-before-make within a leg and
+       between the pairs, each pair changing on one edge, and a path for the
+       mirror in every cycle with DUMP's overlap; ``make proofs`` runs it in
+       CI, and tests/test_rtl.py shows the proof failing on planted bugs
+       (DUMP opening one edge early, a bottom switch closing one edge late).
+       The charge and stress rows, driven by the same RTL through d_cosim,
+       are met at all corners of both kits, with PB's gate to drain at most
+       5.515 V on SKY130 and 3.614 V on SG13G2 (doc/reports/schematic.rst,
+       sections 3 and 6).
    * - 4
      - Stress limits equal to the fast supplies
      - high
@@ -75,8 +85,17 @@ The findings and their cover are listed in the following table.
        5.64 V and -0.17 V on SKY130 and to 3.76 V on SG13G2.
      - Limits are device ratings plus 0.1 V, gate and drain apart, and
        the supply ranges are the kits' library corners.
-     - The limits stand in the locked specification. The stress rows and
-       a hand-made stress case in the analysis tests come with the bridge.
+     - On the schematic. The stress bench's post command
+       (mould_stim.analysis.stress) takes the peaks from every MOS device's
+       terminal nets, and tests/test_analysis_stress.py holds it to a
+       hand-made case with one known peak, gate against drain peaks, and the
+       worst of two devices in both orders. The first runs found the
+       shifters' floating outputs 0.61 V past the rail and the floating
+       electrode 0.31 V below VSS; plates on the shifter outputs, on EA, EB
+       and the dump node bring every peak within 15 mV of the supplies, and
+       the three rows are met at all corners of both kits with 85 mV of
+       margin at the fast corners (doc/reports/schematic.rst, sections 1
+       and 3).
    * - 5
      - Shield cascode window without body effect or code 0
      - high
@@ -128,9 +147,15 @@ The findings and their cover are listed in the following table.
        total, and ``make analysis`` runs it on every corner's noise.raw of
        both stim configurations. tests/test_analysis_noise.py covers a NaN,
        a negative and a low contribution, and holds two resistors' noise
-       from ngspice to 4kT/R within 1e-3. The hand value of 4kT gds for the
-       bridge switch is written (noise.thermal, with tests just inside and
-       past both ends) and is applied when the bridge exists.
+       from ngspice to 4kT/R within 1e-3. The noise bench now measures the
+       bottom switch NB's gds and its squared gain to the electrode over the
+       band (an AC run of a test current across it), and the check holds
+       NB's channel noise to 4kT gds times that gain within a factor of 2,
+       with tests just inside and past both ends. On SG13G2 it holds (1.04
+       at tt). On SKY130 the kit's model gives NB a negative channel noise
+       at every corner, the trap itself, and the check refuses those runs;
+       the miss is listed in mould_stim/analysis/misses.toml and printed by
+       ``make analysis`` (doc/reports/schematic.rst, section 5).
    * - 8
      - Weak-unit fault not drawable on SKY130
      - medium
@@ -152,7 +177,16 @@ The findings and their cover are listed in the following table.
        reltol 1e-3 and 1e-5, while the net charge itself moves by 4.6 fC
        between the two.
      - A code-1 rerun a decade tighter must agree within 20 fC.
-     - Not covered yet. The charge bench brings the convergence test.
+     - ``make analysis`` recomputes every charge run with numpy against its
+       .meas figures (within 1 fC plus 1e-6 of the anodic charge) and reruns
+       the code-1 round of every corner at a decade tighter reltol, whose
+       net charge must agree within 20 fC (mould_stim.analysis.charge).
+       tests/test_analysis_charge.py checks a hand-made pulse against both
+       integrals, the tolerances either side and the reltol found in a deck.
+       On the schematic runs the reruns at reltol 1e-4 moved the net charge
+       by at most 0.33 fC on SKY130 and 0.12 fC on SG13G2, and the numpy and
+       .meas charges agreed within 1.9 fC (doc/reports/schematic.rst,
+       section 3).
    * - 10
      - Noise sets the unit area
      - medium
@@ -207,14 +241,16 @@ will carry it. The cases are listed in the following table.
        units, and a 16 um unit length buys the matching.
    * - 2
      - Code and lengths are not held for a round
-     - No run. The state machine is not written. Writing code 1 during GAP
-       of a code-31 round returns 1.6 nC against 49.6 nC delivered, which
-       leaves 97 % of the phase charge on the electrode.
-     - Not built yet, and listed in signoff/pending under ctrl:rtl.
-       bridge_ctrl captures the code, the phase length and the gap length
-       when a round leaves IDLE and holds them until it returns there. A
-       proof shows that both phases use the captured values, and the
-       testbench writes a new code and new lengths during GAP.
+     - Writing code 1 during GAP of a code-31 round returns 1.6 nC against
+       49.6 nC delivered, which leaves 97 % of the phase charge on the
+       electrode. The testbench case runs it on bridge_ctrl.
+     - Built. bridge_ctrl captures the code and the phase, gap and
+       discharge lengths when a round leaves IDLE and holds them until it
+       returns there. The proof shows the thermometer unchanged from the
+       first anodic cycle to the end of the cathodic phase and equal anodic
+       and cathodic on-times, the testbench writes code 1 during the gap of
+       a code-31 round, and the planted bug that follows the code during
+       the gap fails both.
    * - 3
      - The VSH replica leaves the LV cascode no VDS
      - The study deck doc/studies/vsh_replica.sp (``ngspice -b

@@ -239,6 +239,35 @@ times the current of the cross-coupled HV PMOS pull-ups at VSG = VDDH at
 every corner. The charge that the switches inject is left to the legs'
 symmetry and the charge rows.
 
+Three kinds of MiM plate were added after the first transients, each a
+square of at most 30 um a side, several in parallel where one is not enough
+(nf counts the plates in sizes.toml). A plate of 2 pF holds each of EA, EB
+and the dump node to VSS, because between phases the electrode floats on a
+few tens of femtofarads and the first gate edge of a round pulled it 0.31 V
+below VSS on SG13G2 (0.21 V on SKY130 when the discharge switches opened),
+past the HV gate row. A plate of 0.4 pF holds each level-shifter output,
+because the output that is not driven floats while the other swings, and the
+pull-up's gate-channel capacitance took it 0.61 V past the rail on SKY130.
+The shifter's input inverter is the DAC's own. The overshoot capacitors of
+the plan are 1 pF plates from the mirror's gate line and from the output
+cascodes' gate line to VDDH.
+
+4.7 Loop compensation
+---------------------
+
+The first transient of the whole core oscillated on both kits once the code
+stepped: the regulated cascodes of the DAC on SKY130 (node x swung 0.06 V to
+0.63 V at code 31), and on SG13G2 also the follower loop at IREF's node, whose
+gate line carries about 13 pF of unit gates behind a 0.5 uA follower. A 1 pF
+plate on each SKY130 regulator's output (dac.compensation) made the loops
+settle within about 1 us at tt. On SG13G2 the two-stage regulators take a
+1 pF Miller plate between the first stage's output and the output, and
+IREF's node takes 5 pF to VSS (dac.reference_hold), which makes it the
+dominant pole of the follower loop; x then settles to within 10 mV of VX in
+about 4 us. The values were found by short transients of the charge bench
+at tt (code 0 to 31 at 2.5 us), not by a loop-gain analysis, and the charge
+and stress rows at all corners are the check that they hold.
+
 5 Budget per kit and corner
 ===========================
 

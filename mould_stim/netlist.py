@@ -45,6 +45,7 @@ XBIAS VB XD VDDL VSS dac_bias
 .subckt dac_regulator X G VP VDDL VSS
 XAMP  G     X     VSS   VSS   ${nfet_lv} ${dac_regulator}
 XLOAD G     VP    VDDL  VDDL  ${pfet_lv} ${dac_regulator_load}
+XCOMP G     VSS   ${mim} ${dac_compensation}
 .ends dac_regulator
 """,
         "sg13g2": """\
@@ -59,6 +60,8 @@ XLD2  o1    d1    VSS   VSS   ${nfet_lv} ${dac_amp_load}
 * common-source output stage
 XOUT  G     o1    VSS   VSS   ${nfet_lv} ${dac_amp_out}
 XOLD  G     VP    VDDL  VDDL  ${pfet_lv} ${dac_amp_out_load}
+* Miller compensation
+XCOMP o1    G     ${mim} ${dac_compensation}
 .ends dac_regulator
 """,
     },
@@ -92,6 +95,8 @@ XFOL   VDDL  IREF  VB    VSS   ${nfet_lv} ${dac_follower}
 XFOLS  VB    VB    VSS   VSS   ${nfet_lv} ${bias_sink}
 * clamp of IREF's node, off while the replica loop holds it
 XCLAMP IREF  IREF  VDDL  VSS   ${nfet_lv} ${dac_clamp}
+* IREF's node is the dominant pole of the follower loop
+XHOLD  IREF  VSS   ${mim} ${dac_reference_hold}
 * VX reference shared by both regulators
 XREFS  vr    VP    VDDL  VDDL  ${pfet_lv} ${bias_lv_pdiode} m=${reference_copies}
 XREF   vr    vr    VSS   VSS   ${nfet_lv} ${dac_reference}
@@ -144,23 +149,69 @@ XCHF  vsh   VPH   VDDH  VDDH  ${pfet_hv} ${bias_hv_pdiode} m=${chain_copies}
 XCHH  vsh   vsh   cha   VSS   ${nfet_hv} ${shield_chain_hv}
 XCHL  cha   cha   chb   VSS   ${nfet_lv} ${shield_chain_lv}
 XCHV  chb   chb   VSS   VSS   ${nfet_lv} ${shield_chain_vx}
+* overshoot capacitors on the gate and cascode lines
+XHG   gate  VDDH  ${mim} ${mirror_hold_gate}
+XHC   vco   VDDH  ${mim} ${mirror_hold_cascode}
 .ends mirror
+""",
+    "shifter": """\
+* shifter: VDDL logic to full VDDH swing, OUT in phase with IN
+.subckt shifter IN OUT OUTB VDDL VDDH VSS
+XINVN inb   IN    VSS   VSS   ${nfet_lv} ${shifter_inverter_n}
+XINVP inb   IN    VDDL  VDDL  ${pfet_lv} ${shifter_inverter_p}
+XDN   OUTB  IN    VSS   VSS   ${nfet_hv} ${shifter_pull_down}
+XDP   OUT   inb   VSS   VSS   ${nfet_hv} ${shifter_pull_down}
+XUN   OUTB  OUT   VDDH  VDDH  ${pfet_hv} ${shifter_pull_up}
+XUP   OUT   OUTB  VDDH  VDDH  ${pfet_hv} ${shifter_pull_up}
+XHO   OUT   VSS   ${mim} ${shifter_hold}
+XHOB  OUTB  VSS   ${mim} ${shifter_hold}
+.ends shifter
+""",
+    "bridge": """\
+* bridge: H-bridge on the mirror output, dump path beside it
+.subckt bridge M EA EB GPA GPB GNA GNB GDUMP VDDH VSS
+* leg A and its mirror image, leg B
+XPA   EA    GPA   M     VDDH  ${pfet_hv} ${bridge_top}
+XNA   EA    GNA   VSS   VSS   ${nfet_hv} ${bridge_bottom}
+XPB   EB    GPB   M     VDDH  ${pfet_hv} ${bridge_top}
+XNB   EB    GNB   VSS   VSS   ${nfet_hv} ${bridge_bottom}
+XHA   EA    VSS   ${mim} ${bridge_pin_hold}
+XHB   EB    VSS   ${mim} ${bridge_pin_hold}
+* dump switch into a diode near the electrode's full-scale voltage
+XDUMP dump  GDUMP M     VDDH  ${pfet_hv} ${bridge_dump}
+XDLD  dump  dump  VSS   VSS   ${nfet_hv} ${bridge_dump_load}
+XHD   dump  VSS   ${mim} ${bridge_pin_hold}
+.ends bridge
 """,
     "stim_core": {
         "sky130": """\
-* stim_core: DAC, bias tree and mirror; the bridge will switch EA and EB
-.subckt stim_core VDDL VDDH VSS IREF ${codes} EA EB
+* stim_core: DAC, bias tree, mirror, bridge and its level shifters
+.subckt stim_core VDDL VDDH VSS IREF ${codes} PA PB NA NB DUMP EA EB
 XBIAS IREF  vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
 XDAC  top   ${codes} IREF vp VDDL VSS dac
-XMIR  top   EA    vph   vnh   icb   VDDH  VSS   mirror
+XMIR  top   mout  vph   vnh   icb   VDDH  VSS   mirror
+* level shifters; the top and dump switches close on a low gate
+XLPA  PA    hpa   gpa   VDDL  VDDH  VSS   shifter
+XLPB  PB    hpb   gpb   VDDL  VDDH  VSS   shifter
+XLNA  NA    gna   lna   VDDL  VDDH  VSS   shifter
+XLNB  NB    gnb   lnb   VDDL  VDDH  VSS   shifter
+XLDP  DUMP  hdump gdump VDDL  VDDH  VSS   shifter
+XBR   mout  EA    EB    gpa   gpb   gna   gnb   gdump VDDH  VSS   bridge
 .ends stim_core
 """,
         "sg13g2": """\
-* stim_core: DAC, bias tree and mirror; the bridge will switch EA and EB
-.subckt stim_core VDDL VDDH VSS IREF ${codes} EA EB
+* stim_core: DAC, bias tree, mirror, bridge and its level shifters
+.subckt stim_core VDDL VDDH VSS IREF ${codes} PA PB NA NB DUMP EA EB
 XBIAS vb    vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
 XDAC  top   ${codes} IREF vb vp VDDL VSS dac
-XMIR  top   EA    vph   vnh   icb   VDDH  VSS   mirror
+XMIR  top   mout  vph   vnh   icb   VDDH  VSS   mirror
+* level shifters; the top and dump switches close on a low gate
+XLPA  PA    hpa   gpa   VDDL  VDDH  VSS   shifter
+XLPB  PB    hpb   gpb   VDDL  VDDH  VSS   shifter
+XLNA  NA    gna   lna   VDDL  VDDH  VSS   shifter
+XLNB  NB    gnb   lnb   VDDL  VDDH  VSS   shifter
+XLDP  DUMP  hdump gdump VDDL  VDDH  VSS   shifter
+XBR   mout  EA    EB    gpa   gpb   gna   gnb   gdump VDDH  VSS   bridge
 .ends stim_core
 """,
     },
@@ -187,10 +238,13 @@ XM1 D G S B ${model} ${size}
 def size_text(kit, size):
     """Instance parameters in the form each kit's models and LVS take."""
     w, l, nf = size["w"], size["l"], size["nf"]
+    # a MiM part's nf counts equal plates in parallel
+    plate = size.get("role") == "mim"
+    plates = f" m={nf}" if nf > 1 else ""
     if kit.name == "sky130":
-        return f"w={w:g} l={l:g} nf={nf}"
+        return f"w={w:g} l={l:g}{plates}" if plate else f"w={w:g} l={l:g} nf={nf}"
     if kit.name == "sg13g2":
-        return f"w={w:g}u l={l:g}u ng={nf}"
+        return f"w={w:g}u l={l:g}u{plates}" if plate else f"w={w:g}u l={l:g}u ng={nf}"
     raise ValueError(f"no parameter form for kit {kit.name}")
 
 

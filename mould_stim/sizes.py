@@ -17,7 +17,7 @@ def path(kit):
 
 
 def load(kit, source=None):
-    """The device table of a kit: part -> {w, l, nf}."""
+    """The device table of a kit: part -> {w, l, nf, series, role}."""
     table = read(kit, source)
     parts = {}
     for block, entries in table.items():
@@ -66,4 +66,4 @@ def _size(source, name, size):
     series = size.get("series", 1)
     if not isinstance(series, int) or isinstance(series, bool) or series < 1:
         raise SizesError(f"{source}: {name} has series={series!r}, not a whole number of devices")
-    return {"w": w, "l": l, "nf": nf, "series": series}
+    return {"w": w, "l": l, "nf": nf, "series": series, "role": size.get("role")}

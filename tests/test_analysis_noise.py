@@ -37,11 +37,23 @@ def plot(total, **shares):
     return columns
 
 
-def make_run(folder, columns, shift=0.0):
+# the bottom switch of the bench at its hand value: 2 mS, 5e-9 Hz of squared gain
+SWITCH = "onoise_total.m.xdut.xbr.xnb.msky130_fd_pr__nfet_g5v0d10v5.id"
+SWITCH_HAND = 4 * 1.380649e-23 * 300.15 * 2e-3 * 5e-9
+
+
+def make_run(folder, columns, shift=0.0, switch=SWITCH_HAND, prints=None):
     folder.mkdir(parents=True)
+    columns = dict(columns)
+    if switch is not None:
+        columns[SWITCH] = switch
     write_raw(folder / "noise.raw", columns)
     irms_na = math.sqrt(columns["onoise_total"]) * 1e9 * (1 + shift)
-    (folder / "run.log").write_text(f"No. of Data Rows : 31\nirms_na = {irms_na:.17g}\n")
+    lines = {"irms_na": f"{irms_na:.17g}", "nb_gain2_hz": "5e-09", "nb_gds_ms": "2"}
+    lines.update(prints or {})
+    (folder / "run.log").write_text("No. of Data Rows : 31\n" + "".join(
+        f"{name} = {value}\n" for name, value in lines.items() if value is not None))
+    (folder / "run.sp").write_text("* noise\n.temp 27\n.end\n")
 
 
 # ============================================================================
@@ -56,7 +68,7 @@ def test_resistors_against_4kt_over_r(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     (tmp_path / "run.log").write_text(result.stdout)
 
-    summary = noise.run(tmp_path)
+    summary = noise.run(tmp_path, switch=False)
     assert [name for name, _ in summary["largest"]] == ["onoise_total_r1", "onoise_total_r2"]
     total, found = noise.contributions(tmp_path / "noise.raw")
     assert set(found) == {f"onoise_total_{device}{generator}" for device in ("r1", "r2")
@@ -219,6 +231,117 @@ def test_command_line(tmp_path, capsys):
     assert main(["noise", "stim_test", "--runs", "2", "--root", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "ss_hot: 300 nA, largest onoise_total_r1 at 100.0 %"
-    assert lines[-1] == "noise stim_test: 2 runs agree with their logs: 300 nA at worst, at ss_hot"
+    assert lines[-1] == ("noise stim_test: 2 of 2 runs agree with their logs: 300 nA at worst, "
+                         "at ss_hot, 0 listed misses")
     assert main(["noise", "stim_test", "--root", str(tmp_path)]) == 1
     assert capsys.readouterr().err.startswith("error: ")
+
+
+# ============================================================================
+# Listed misses
+# ============================================================================
+
+
+def make_trap(root):
+    """Two corners, one with a negative switch contribution."""
+    spec = make_config(root, {"tt": 4e-14})
+    make_run(spec / "ff_cold", plot(9e-14, r1=9e-14, xnb_id=-3e-30))
+    return spec
+
+
+# ============================================================================
+# The bottom switch against 4kT gds
+# ============================================================================
+
+
+@pytest.mark.parametrize("factor", [0.51, 1.0, 1.99])
+def test_switch_within_a_factor_of_two_passes(tmp_path, factor):
+    make_run(tmp_path / "tt", plot(1e-20, r1=1e-20), switch=factor * SWITCH_HAND)
+    assert noise.run(tmp_path / "tt")["switch_ratio"] == pytest.approx(factor, 1e-9)
+
+
+@pytest.mark.parametrize("factor", [0.49, 2.01])
+def test_switch_just_past_a_factor_of_two_fails(tmp_path, factor):
+    make_run(tmp_path / "tt", plot(1e-20, r1=1e-20), switch=factor * SWITCH_HAND)
+    with pytest.raises(AnalysisError, match="beyond a factor of 2"):
+        noise.run(tmp_path / "tt")
+
+
+def test_switch_at_another_temperature_moves_its_hand_value(tmp_path):
+    make_run(tmp_path / "hot", plot(1e-20, r1=1e-20), switch=SWITCH_HAND * 398.15 / 300.15)
+    (tmp_path / "hot" / "run.sp").write_text("* noise\n.temp 125\n.end\n")
+    assert noise.run(tmp_path / "hot")["switch_ratio"] == pytest.approx(1, 1e-9)
+
+
+def test_switch_generators_of_sg13g2_add(tmp_path):
+    columns = plot(1e-20, r1=1e-20)
+    columns["onoise_total_n.xdut.xbr.xnb.nsg13_hv_nmos_idid"] = 0.75 * SWITCH_HAND
+    columns["onoise_total_n.xdut.xbr.xnb.nsg13_hv_nmos_ididedge"] = 0.25 * SWITCH_HAND
+    columns["onoise_total_n.xdut.xbr.xnb.nsg13_hv_nmos_flicker"] = 9 * SWITCH_HAND
+    make_run(tmp_path / "tt", columns, switch=None)
+    assert noise.run(tmp_path / "tt")["switch_ratio"] == pytest.approx(1, 1e-9)
+
+
+@pytest.mark.parametrize("switch, prints, deck, message", [
+    (None, None, None, "no channel thermal generator of xdut.xbr.xnb"),
+    (SWITCH_HAND, {"nb_gain2_hz": None}, None, "prints no nb_gain2_hz"),
+    (SWITCH_HAND, {"nb_gds_ms": None}, None, "prints no nb_gds_ms"),
+    (SWITCH_HAND, {"nb_gds_ms": "two"}, None, "nb_gds_ms"),
+    (SWITCH_HAND, {"nb_gds_ms": "-2"}, None, "gds -0.002 S"),
+    (SWITCH_HAND, None, "* noise\n.end\n", "0 .temp lines"),
+    (SWITCH_HAND, None, "* noise\n.temp hot\n.end\n", "is not a number"),
+])
+def test_switch_without_its_inputs_fails(tmp_path, switch, prints, deck, message):
+    make_run(tmp_path / "tt", plot(1e-20, r1=1e-20), switch=switch, prints=prints)
+    if deck:
+        (tmp_path / "tt" / "run.sp").write_text(deck)
+    with pytest.raises(AnalysisError, match=message):
+        noise.run(tmp_path / "tt")
+
+
+def test_listed_miss_is_reported_and_passes(tmp_path):
+    make_trap(tmp_path)
+    summary = noise.config(tmp_path, "stim_test", 2, ["xnb_id"])
+    assert [folder.name for folder, _ in summary["missed"]] == ["ff_cold"]
+    assert [found["folder"].name for found in summary["checked"]] == ["tt"]
+    assert summary["worst"][1].name == "tt"
+
+
+def test_unlisted_failure_still_fails(tmp_path):
+    make_trap(tmp_path)
+    with pytest.raises(AnalysisError, match="xnb_id = -3e-30"):
+        noise.config(tmp_path, "stim_test", 2)
+    with pytest.raises(AnalysisError, match="xnb_id"):
+        noise.config(tmp_path, "stim_test", 2, ["xna_id"])
+
+
+def test_listed_miss_that_no_longer_occurs_fails(tmp_path):
+    make_config(tmp_path, {"tt": 4e-14, "ff_cold": 9e-14})
+    with pytest.raises(AnalysisError, match="no longer seen: xnb_id"):
+        noise.config(tmp_path, "stim_test", 2, ["xnb_id"])
+
+
+def test_misses_file_is_read_strictly(tmp_path):
+    from mould_stim.analysis.__main__ import listed
+    good = tmp_path / "good.toml"
+    good.write_text('[[miss]]\ncheck = "noise"\nconfig = "stim_test"\nmatch = "xnb_id"\n'
+                    'reason = "a kit model trap"\n')
+    assert listed("noise", "stim_test", good) == ["xnb_id"]
+    assert listed("noise", "stim_other", good) == []
+    assert listed("dnl", "stim_test", good) == []
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[miss]]\ncheck = "noise"\nconfig = "stim_test"\nmatch = \n')
+    with pytest.raises(AnalysisError):
+        listed("noise", "stim_test", garbled)
+    reasonless = tmp_path / "reasonless.toml"
+    reasonless.write_text('[[miss]]\ncheck = "noise"\nconfig = "stim_test"\nmatch = "xnb_id"\n')
+    with pytest.raises(AnalysisError, match="needs check, config, match and reason"):
+        listed("noise", "stim_test", reasonless)
+    with pytest.raises(AnalysisError):
+        listed("noise", "stim_test", tmp_path / "missing.toml")
+
+
+def test_committed_misses_file_reads():
+    from mould_stim.analysis.__main__ import listed
+    assert listed("noise", "stim_sky130") == ["xdut.xbr.xnb.msky130_fd_pr__nfet_g5v0d10v5.id"]
+    assert listed("noise", "stim_sg13g2") == []

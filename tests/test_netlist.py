@@ -109,7 +109,48 @@ def test_kit_topologies_differ_where_the_sizing_says():
 def test_core_ports(name):
     text = netlist.render(kits.get(name), "stim_core")
     codes = tuple(f"T{index}" for index in range(31))
-    assert subckt_ports(text, "stim_core") == ("VDDL", "VDDH", "VSS", "IREF", *codes, "EA", "EB")
+    assert subckt_ports(text, "stim_core") == ("VDDL", "VDDH", "VSS", "IREF", *codes,
+                                               "PA", "PB", "NA", "NB", "DUMP", "EA", "EB")
+
+
+def instance_lines(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line.startswith("X")}
+
+
+@pytest.mark.parametrize("name", kits.names())
+def test_bridge_legs_are_mirror_images(name):
+    lines = instance_lines(netlist.render(kits.get(name), "bridge"))
+    # same device on both legs, each between its own pin and the shared node
+    assert lines["XPA"][2:] == lines["XPB"][2:] and lines["XPA"][2] == "M"
+    assert lines["XNA"][2:] == lines["XNB"][2:] and lines["XNA"][2] == "VSS"
+    assert lines["XHA"][1:] == lines["XHB"][1:]
+    assert [lines[leg][0] for leg in ("XPA", "XNA", "XHA")] == ["EA"] * 3
+    assert [lines[leg][0] for leg in ("XPB", "XNB", "XHB")] == ["EB"] * 3
+    # gates apart, one line of the controller each
+    assert len({lines[switch][1] for switch in ("XPA", "XPB", "XNA", "XNB", "XDUMP")}) == 5
+
+
+@pytest.mark.parametrize("name", kits.names())
+def test_every_switch_has_its_own_shifter(name):
+    text = netlist.render(kits.get(name), "stim_core")
+    shifters = [fields for fields in instance_lines(text).values() if fields[-1] == "shifter"]
+    assert sorted(fields[0] for fields in shifters) == ["DUMP", "NA", "NB", "PA", "PB"]
+    bridge = next(fields for fields in instance_lines(text).values() if fields[-1] == "bridge")
+    # top and dump switches close on a low gate, so they take OUTB
+    outputs = {fields[0]: (fields[1], fields[2]) for fields in shifters}
+    assert bridge[3:8] == [outputs["PA"][1], outputs["PB"][1], outputs["NA"][0],
+                           outputs["NB"][0], outputs["DUMP"][1]]
+
+
+@pytest.mark.parametrize("name, text", [("sky130", "w=22.5 l=22.5 m=2"),
+                                        ("sg13g2", "w=26u l=26u m=2")])
+def test_plates_in_parallel_take_m(name, text):
+    size = {"w": float(text.split()[0][2:].rstrip("u")), "l": float(text.split()[1][2:].rstrip("u")),
+            "nf": 2, "role": "mim"}
+    assert netlist.size_text(kits.get(name), size) == text
+    assert "m=" not in netlist.size_text(kits.get(name), dict(size, nf=1))
+    assert "nf=" not in netlist.size_text(kits.get(name), size)
 
 
 def test_unknown_kit_template_fails():

@@ -64,3 +64,10 @@ def test_bad_entry_fails(tmp_path, entry):
     bad.write_text(f'kit = "sky130"\n[dac.unit]\n{entry}\n')
     with pytest.raises(sizes.SizesError, match="dac.unit"):
         sizes.load(kits.get("sky130"), bad)
+
+
+def test_role_is_carried_for_the_netlist():
+    kit = kits.get("sky130")
+    parts = sizes.load(kit)
+    assert parts["bridge.pin_hold"]["role"] == "mim"
+    assert parts["bridge.top"]["role"] == "pfet_hv"

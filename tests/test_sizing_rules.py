@@ -456,3 +456,41 @@ def test_bleed_past_the_longest_channel_is_a_stack(longest, stack, length):
     bleed = rules.size(bounded).parts["shield.bleed"]
     assert (bleed.series, bleed.l) == (stack, pytest.approx(length))
     assert bleed.l <= longest
+
+
+# ============================================================================
+# MiM plates
+# ============================================================================
+
+
+@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("capacitance_pf", [0.4, 1.0, 2.0, 5.0])
+def test_plates_give_the_capacitance_by_hand(name, capacitance_pf):
+    kit = kits.get(name)
+    ctx = rules.Context(kit, spice.ROOT)
+    found = rules.plate(ctx, "test", capacitance_pf, 0.5)
+    density = kit.rule("mim.density_ff_um2")
+    # at least the target, and less than one size step more per plate
+    total = found.nf * found.w * found.l * density * 1e-3
+    assert capacitance_pf <= total < capacitance_pf + found.nf * 2 * 0.5 * found.w * density * 1e-3
+    assert found.w == found.l <= kit.rule("mim.wmax")
+    assert found.role == "mim"
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_one_plate_up_to_the_largest_side_then_two(name):
+    kit = kits.get(name)
+    ctx = rules.Context(kit, spice.ROOT)
+    largest = kit.rule("mim.wmax") ** 2 * kit.rule("mim.density_ff_um2") * 1e-3
+    assert rules.plate(ctx, "test", 0.99 * largest, 0.5).nf == 1
+    assert rules.plate(ctx, "test", 1.01 * largest, 0.5).nf == 2
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_bridge_plates_and_compensation_in_the_sizing_file(name):
+    found = design(name)
+    for part in ("bridge.pin_hold", "shifter.hold", "mirror.hold_gate", "mirror.hold_cascode",
+                 "dac.compensation"):
+        assert found.parts[part].role == "mim"
+    assert ("dac.reference_hold" in found.parts) == (name == "sg13g2")
+    assert found.parts["bridge.dump"] == dataclasses.replace(found.parts["bridge.top"])

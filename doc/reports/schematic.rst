@@ -1,18 +1,18 @@
-=========================================
-DAC and mirror on the schematic, both kits
-=========================================
+=============================================
+Stimulator core on the schematic, both kits
+=============================================
 
 1 Design
 ========
 
 stim_core holds the signal path from IREF to the electrode: the DAC with its
-regulated cascode, the bias tree, and the 1:16 regulated-cascode mirror with
-the shield cascode. Every cell is a template of mould_stim.netlist filled
-from design/KIT/sizes.toml, and ``make cells`` writes the netlists to
-cells/KIT/. The bridge, the dump path and the level shifters are not built
-yet, so the mirror output is EA and EB is only a port. stim_core has no
-layout, and ``signoff run`` holds its rows on the schematic (item
-ROW/schematic) until it has one.
+regulated cascode, the bias tree, the 1:16 regulated-cascode mirror with the
+shield cascode, and the H-bridge with its dump path and level shifters.
+Every cell is a template of mould_stim.netlist filled from
+design/KIT/sizes.toml, and ``make cells`` writes the netlists to
+cells/KIT/. The bridge is switched by the state machine rtl/bridge_ctrl.v
+(section 6). stim_core has no layout, and ``signoff run`` holds its rows on
+the schematic (item ROW/schematic) until it has one.
 
 The cells are listed in the following table.
 
@@ -32,12 +32,23 @@ mirror         17 HV PMOS units with one cascode each, the wide-swing bias
                of the input cascode, the OTA with two followers that holds
                the outputs' drain at the input's, the shield cascode and the
                VSH chain
-stim_core      dac, stim_bias and mirror, with the ports VDDL, VDDH, VSS,
-               IREF, T0 to T30, EA and EB
+shifter        LV inverter, cross-coupled HV PMOS pull-ups on HV NMOS
+               pull-downs, and a 0.4 pF plate on each output
+bridge         top switches PA and PB (HV PMOS), bottom switches NA and NB
+               (HV NMOS), the two legs alike; the dump switch (HV PMOS) into
+               an HV NMOS diode; 2 pF plates on EA, EB and the dump node
+stim_core      dac, stim_bias, mirror, bridge and one shifter for each of
+               PA, PB, NA, NB and DUMP, with the ports VDDL, VDDH, VSS,
+               IREF, T0 to T30, PA, PB, NA, NB, DUMP, EA and EB
 =============  ==============================================================
 
-Four changes to the plan came out of the first runs, and the sizing code
-carries them (doc/sizing.rst, sections 4.4 and 4.5).
+The top and dump switches close on a low gate and take the shifter's
+inverted output, and the bottom switches take its true output. A logic 1 on
+PA, PB, NA, NB or DUMP closes that switch.
+
+Seven changes to the plan came out of the first runs, and the sizing code
+carries them (doc/sizing.rst, sections 4.4 to 4.7). The last three came
+with the bridge.
 
 - On SG13G2 the bias diode's VGS lies within a few millivolts of VX, so a
   replica cascode whose drain is the gate line had no drain-source voltage,
@@ -61,14 +72,32 @@ carries them (doc/sizing.rst, sections 4.4 and 4.5).
   NMOS diode from that node to VDDL (dac.clamp), off in operation, now
   bounds it a threshold above VDDL, as the pad's protection would, and the
   same sample gives DNL within 0.017 LSB and INL within 0.044 LSB.
+- The first transient of the whole core oscillated on both kits once the
+  code stepped, in the DAC's regulated cascodes and, on SG13G2, in the
+  follower loop at IREF's node. The SKY130 regulators take a 1 pF plate on
+  their output, the SG13G2 regulators a 1 pF Miller plate, and IREF's node
+  on SG13G2 a 5 pF plate (doc/sizing.rst, section 4.7).
+- The level shifters' outputs overshot: while one output swings, the other
+  floats and the pull-up's gate-channel capacitance took it 0.61 V below
+  VSS on SKY130 (5.61 V gate to source on a pull-up at tt, past the
+  5.60 V row). A 0.4 pF plate on each output holds it.
+- Between phases the electrode floats, and a switch's gate edge pulled it
+  0.31 V below VSS on SG13G2 at the start of a round and 0.21 V on SKY130
+  when the discharge switches opened. The dump node, idle through a phase,
+  went 0.19 V below VSS when DUMP closed. A 2 pF plate holds each of EA, EB
+  and the dump node.
 
 2 Benches
 =========
 
 Each bench is a plain ngspice deck under benches/, shared by both kits, that
 instantiates stim_core and feeds it from {vdd} and {vddh}. IREF is an ideal
-0.5 uA source. The DC benches load EA with RS (4.7 kOhm) alone, and a 0 V
-source returns EB to VSS until the bridge exists.
+0.5 uA source. The DC benches hold the bridge in the anodic phase (PA and NB
+closed) and load EA with RS (4.7 kOhm) alone, returned to VSS through NB.
+The transient benches load the electrode with the full model (RS in series
+with CDL = 330 nF, shunted by RCT = 40 MOhm), discharged at the start, and
+take every switch and thermometer line from the state machine through
+ngspice's d_cosim (Icarus Verilog), at 1 MHz.
 
 The benches are listed in the following table.
 
@@ -83,7 +112,14 @@ fs     operating point at code 31                            iout_ua, ivddl_ua
 drop   DC sweep of a source in place of the load, 0.1 V to   vdrop_v
        VDDH, at code 31
 noise  ``.noise`` at code 31, 10 Hz to 10 kHz, per-device    irms_na
-       contributions to noise.raw
+       contributions to noise.raw; an AC run of a test
+       current across NB for its hand thermal noise
+charge one round at {code}: 20.5 us of settling, 200 us      imbalance_pct
+       anodic, 100 us gap, 200 us cathodic, 50 us of rest
+       without discharge; i(vsense) to charge.raw
+stress the same round, one open cycle, 50 us of discharge    lv_peak_v,
+       and 100 us of rest at {code}; every node to           hv_gate_peak_v,
+       stress.raw, read by the post command                  hv_drain_peak_v
 =====  ====================================================  ==================
 
 The dnl bench ramps thermometer line k from code k to k + 1. On SG13G2 a
@@ -94,6 +130,20 @@ HSPICE mode, needed gmin stepping at every point whatever the step, so it
 takes whole codes (7 s a run). The deck tells the kits apart by VDDH. The
 times are of ``signoff sim signoff/stim_KIT.toml dnl --corner tt --schematic
 --samples 0``.
+
+The drop bench sweeps a source in place of the load in 20 mV steps and reads
+V(EA) where the current has fallen by 1 %; the 5 mV steps of the first
+version took over 14 minutes of CPU a run through the bridge on SKY130.
+
+The charge bench integrates i(vsense) with ``meas tran ... integ`` from 0 to
+the middle of the gap (anodic charge) and to the end of the rest (net
+charge), and imbalance_pct is 100 times their ratio. The stress bench's post
+command (``python -m mould_stim.analysis stress``) flattens run.sp and
+cells.spice to every MOS device's terminal nets, reads them from stress.raw,
+prints the three peaks with the device, pair and time of each, and deletes
+the raw file, which is 180 MB to 250 MB a run. The state machine's outputs
+read 0 until its first clock edge, so both decks hold DUMP closed for the
+first 0.6 us, as the reset holds it.
 
 The fs bench also prints the bias points of the review: the input and output
 VSD of the mirror units (finding 1), the bias diode's VDS against a unit's
@@ -107,45 +157,101 @@ source at code 0.
 The figures below come from ``signoff run signoff/stim_sky130.toml -v`` and
 ``signoff run signoff/stim_sg13g2.toml -v`` on the schematic, at the five
 corners, with 40 fixed-seed mismatch samples at each corner for the DNL,
-INL and full_scale_mismatch rows (200 runs each). The spec check took 898 s
-on SKY130 and 732 s on SG13G2 on 8 cores. Each cell gives the worst value,
-its corner and sample, or the range over the corners or samples. The
-results are listed in the following table.
+INL and full_scale_mismatch rows (200 runs each), and from ``signoff sim
+signoff/stim_KIT.toml drop --schematic --samples 0`` for the drop row after
+its step was widened to 20 mV. The two configurations ran at the same time
+on 8 cores, with ngspice then starting two threads a run, and their spec
+checks took 4051 s and 3791 s; section 5 gives the times of one thread a
+run. Each cell gives the worst value, its corner and sample or code, or the
+range over the corners. The results are listed in the following table.
 
 ====================  ==============  ====================  ====================
 Row                   Limit           SKY130                SG13G2
 ====================  ==============  ====================  ====================
-dnl_high              0.5 LSB         0.043 (ff_cold, 36)   0.038 (ff_cold, 20)
-dnl_low               -0.5 LSB        -0.037 (ff_cold, 10)  -0.037 (ff_cold, 3)
-inl_high              0.5 LSB         0.074 (ff_cold, 11)   0.057 (ff_cold, 15)
-inl_low               -0.5 LSB        -0.139 (ff_cold, 16)  -0.056 (ff_cold, 33)
-full_scale            235.6 to        249.3 to 251.3        248.6 to 250.5
+dnl_high              0.5 LSB         0.032 (ff_cold, 31)   0.031 (ff_cold, 22)
+dnl_low               -0.5 LSB        -0.036 (ss_cold, 1)   -0.038 (ff_cold, 3)
+inl_high              0.5 LSB         0.070 (ss_cold, 4)    0.064 (ff_cold, 15)
+inl_low               -0.5 LSB        -0.103 (ss_cold, 38)  -0.078 (ss_cold, 5)
+full_scale            235.6 to        249.3 to 251.2        248.6 to 250.5
                       260.4 uA
-full_scale_mismatch   235.6 to        242.7 to 254.3        241.8 to 255.9
+full_scale_mismatch   235.6 to        244.2 to 256.0        243.5 to 254.2
                       260.4 uA
-drop                  1.0 V           4.92 (ff_cold),       0.25 (ss_hot)
-                                      missed; 0.20 to
-                                      0.37 elsewhere
+drop                  1.0 V           0.42 (ss_hot)         0.36 (ss_hot)
+charge_imbalance      -0.12 to        -0.0109 (ff_hot, 31)  -0.0071 (ff_hot, 31)
+                      0.12 %
 noise                 248 nA          44.9 (ss_cold)        29.1 (ss_cold)
-lv_supply_current     20 uA           5.38 (ff_hot)         4.18 (ff_hot)
+lv_stress             2.05 V, 1.75 V  1.966 (ff_cold, 0)    1.344 (ff_cold, 1)
+hv_gate_stress        5.60 V, 3.70 V  5.515 (ff_cold, 0)    3.614 (ff_cold, 0)
+hv_drain_stress       10.60 V,        5.515 (ff_cold, 0)    3.614 (ff_cold, 0)
+                      3.70 V
+lv_supply_current     20 uA           5.66 (ff_hot)         4.23 (ff_hot)
 (stretch)
 ====================  ==============  ====================  ====================
 
-Full scale includes the bleed, 16 x 0.1 uA at the electrode. The bias
-diode gives about 95 % of the noise on SKY130 and about 80 % on SG13G2, and
-the sizing rules had predicted 43 nA and 30 nA at the worst corner
-(doc/sizing.rst, section 5). Without the bridge the drop figure holds only
-the mirror's output and its cascode.
+The MiM plates draw mismatch of their own, so every device's draw moved
+from the runs before the bridge, and the DNL, INL and full_scale_mismatch
+figures with them; the worst values stay within 0.04 LSB and 2 uA of the
+earlier ones. Full scale includes the bleed, 16 x 0.1 uA at the electrode.
+The bias diode gives about 95 % of the noise on SKY130 and about 80 % on
+SG13G2.
+
+The drop row is now met on SKY130 at ff_cold too (0.21 V to 0.42 V over
+the corners). The top switch's drop sits between the load and the mirror,
+so with 0.1 V on the load the output cascodes see about 0.9 V less than
+before and their substrate current no longer lifts the low-drop current
+(the row missed there with 4.92 V before the bridge). The bench now reads
+V(EA) at the 1 % point rather than the swept source, which leaves out NB's
+drop.
+
+The charge and stress figures per corner are listed in the following
+table: imbalance_pct at codes 1 and 31, and the three stress peaks, the
+worst of codes 0, 1 and 31.
+
+==============  =======  =======  ======  ======  ======
+Corner          charge   charge   lv      hv      hv
+                code 1   code 31  peak    gate    drain
+                (%)      (%)      (V)     (V)     (V)
+==============  =======  =======  ======  ======  ======
+SKY130 tt       -0.0031  -0.0101  1.819   5.012   5.012
+SKY130 ss_hot   -0.0032  -0.0103  1.629   4.509   4.509
+SKY130 ss_cold  -0.0031  -0.0098  1.630   4.510   4.510
+SKY130 ff_hot   -0.0028  -0.0109  1.956   5.514   5.514
+SKY130 ff_cold  -0.0031  -0.0104  1.966   5.515   5.515
+SG13G2 tt       -0.0030  -0.0066  1.229   3.310   3.310
+SG13G2 ss_hot   -0.0039  -0.0065  1.315   3.007   3.007
+SG13G2 ss_cold  -0.0032  -0.0066  1.215   3.011   3.008
+SG13G2 ff_hot   -0.0042  -0.0071  1.338   3.614   3.614
+SG13G2 ff_cold  -0.0029  -0.0063  1.344   3.614   3.614
+==============  =======  =======  ======  ======  ======
+
+The net charge of a round is -53 fC to -89 fC at code 1 on both kits, and
+-4.9 pC to -5.4 pC (SKY130) and -3.2 pC to -3.6 pC (SG13G2) at code 31,
+against budgets of 1.9 pC and 59.5 pC. Every HV peak is a level shifter's
+pull-up, gate to source or drain to bulk, 9 mV to 15 mV above VDDH; the
+margin to the rows is 85 mV on both kits at the fast corners. The LV peaks
+are the shifters' input inverters and the DAC's steering switches, 15 mV to
+25 mV above VDDL, and on SG13G2 at ss_hot the replica cascode's drain, which
+is IREF's node at 1.30 V, a VGS above the gate line.
 
 ``make analysis`` (part of ``make check``) reads every sample's dnl.raw under
 build/signoff/stim_KIT/spec/dnl, recomputes DNL and INL with numpy, holds
 each run to the figures its log printed within 1e-6 LSB, and holds the worst
 of the 200 runs to report.json within the same bound. It reads every
-corner's noise.raw and fails on a non-finite or negative contribution, and
-holds irms_na to the integrated total. Both agreed on both kits for the runs
-above (``build/venv/bin/python -m mould_stim.analysis dnl stim_KIT`` and
-``... noise stim_KIT``). The SG13G2 models give two noise generators of one
-device the same name in noise.raw, and each is checked.
+corner's noise.raw, fails on a non-finite or negative contribution, holds
+irms_na to the integrated total, and holds the bottom switch NB's channel
+noise to 4kT gds times its squared gain integrated over the band, within a
+factor of 2 (section 5 for SKY130). It recomputes every charge run's
+anodic and net charge and imbalance with numpy from charge.raw and holds
+them to the printed figures (1 fC plus 1e-6 of the anodic charge, and
+1e-6 %), and reruns the code-1 round at every corner a decade tighter in
+reltol, whose net charge must agree within 20 fC. Run on the
+runs above (``build/venv/bin/python -m mould_stim.analysis charge
+stim_KIT``), the numpy charges agreed with the logs within 1.9 fC, and the
+tighter reruns moved the code-1 net charge by at most 0.33 fC on SKY130
+(tt, -58.42 fC against -58.09 fC) and 0.12 fC on SG13G2 (ss_hot). The
+dnl check agreed on all 200 runs of each kit. The noise check ran on a
+noise deck with the test current outside CI (ratio 1.04 on SG13G2 at tt),
+because these runs predate it.
 
 4 Bias points of the review
 ===========================
@@ -181,32 +287,35 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 5 Misses and weaknesses
 =======================
 
-- **Drop on SKY130 at ff_cold.** The figure is 4.92 V against 1.0 V. With
-  0.1 V on the load the electrode current is 253.6 uA, of which the 16
-  output cascodes' substrate current (impact ionisation in the kit's
-  models at 5.2 V source-drain, read as isub of one cascode, 0.23 uA) is
-  3.7 uA. The current falls back by 1 % at V(EA) = 0.58 V, while the other
-  corners hold it to within 1 % up to 0.20 V to 0.37 V under VDDH. Three
-  other cascode lengths were run at ff_cold, by rerunning the drop deck of
-  that sign-off run with the output cascodes' W and L edited in its netlist
-  (the fs deck at ss_hot for 2 um): 0.5 um (5.17 V) and 4 um
-  (4.87 V) missed as well, and 2 um met the row there (0.20 V) but its
-  substrate current of 1.5 uA per cascode raised full scale to 273 uA at
-  ss_hot. The cascode stays at 1 um, the row stays in signoff/pending
-  (drop/schematic) with this figure, and splitting the voltage over two
-  cascodes in series is the next attempt.
-- **INL bow on SKY130 at ff_cold.** The worst INL, -0.139 LSB, is a smooth
-  bow (DNL from +0.04 LSB at low codes to -0.03 LSB at high codes) rather
-  than unit mismatch. The same substrate current, which grows with the
-  current, is the likely cause and was not checked.
-- **Spurious DC points.** The clamp removed the 123 V points of IREF's
-  node that the solver found, but nothing in the benches proves that every
-  point is the circuit's own. The numpy recomputation reads the same
-  currents, so it cannot tell either.
-- **Stability.** The regulation loops have no compensation. A transient of
-  the SG13G2 dnl bench failed with a time step too small at IREF's node one
-  code after its start, before the follower was added. Loop gain and phase
-  are not measured. The charge and stress benches need them.
+- **SKY130 noise runs refused by the own check.** The kit's
+  nfet_g5v0d10v5 model gives the closed bottom switch NB a negative channel
+  noise at every corner (-6.6e-31 A^2 at tt, -3.8e-30 A^2 at ff_cold, with
+  tnoimod = 1 in deep triode), and the noise check refuses a negative
+  contribution, so it cannot cross-check SKY130's irms_na. The switch's hand
+  value, 4kT gds times its squared gain over the band, is about 5e-33 A^2
+  against a total of 1.7e-15 A^2, so the row's figure is not moved by it.
+  The miss is listed in mould_stim/analysis/misses.toml, which the check
+  requires to occur, and any other failure still fails. On SG13G2 the check
+  holds NB to its hand value (ratio 1.04 at tt, from a run of the noise
+  deck outside CI).
+- **Loop stability found by transient only.** The compensation plates were
+  chosen by short transients at tt, and the charge and stress rows at all
+  corners are their only check. Loop gain and phase margin are not
+  measured, and the SG13G2 regulators settle to within 10 mV of VX in about
+  4 us with a slow tail.
+- **Spurious DC points.** A dnl deck run with itl2 = 300 gave a different
+  dnl_max_lsb (0.0172 against 0.0131 LSB) on the same sample, so one of its
+  32 operating points has a second solution. Nothing in the benches proves
+  that every point is the circuit's own, and the numpy recomputation reads
+  the same currents.
+- **Run time.** Through the bridge a dnl run takes about 17 s (SKY130) and
+  20 s (SG13G2) of one thread, against 7 s and 12 s before, and a charge
+  or stress round 60 s to 120 s. ngspice started a second OpenMP thread
+  in every run despite num_threads = 1 (seen with gdb, both threads at
+  100 % CPU); the Makefile sets OMP_THREAD_LIMIT = 1.
+- **Fixed offset of the net charge.** The net charge at code 1 is about
+  -60 fC whatever the corner, so it does not come from the current. Its
+  source (the switches' charge injection or the pin plates) was not traced.
 - **Weak-unit fault.** It patches the DAC array and reruns the dnl bench
   (200 runs a kit), and comes with the array's layout. It is listed in
   signoff/pending.
@@ -214,3 +323,60 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   kit with a high supply under 4 V would take sub-steps.
 - **Follower and clamp.** The SG13G2 follower and the clamp are sized as
   the weakest tabled device, not by a rule with checks at every corner.
+- **Reset release.** The state machine's reset is asynchronous in both
+  edges, and its release is not synchronised to the clock. The proofs
+  assume that it changes between edges.
+- **Operating point of the transient benches.** The state machine's outputs
+  read 0 until its first edge, and the benches hold DUMP closed by a
+  behavioural source for the first 0.6 us so that the operating point has a
+  path for the mirror.
+
+6 State machine
+===============
+
+rtl/bridge_ctrl.v is the Mealy machine of the plan with the states IDLE,
+ANODIC, GAP, CATHODIC and DISCHARGE. Each edge's outputs belong to the
+transition it takes, from the state and inputs before the edge, and are
+registered, so the level shifters see one change per edge. The ports are
+listed in the following table.
+
+==============  =========  ====================================================
+Port            Direction  Function
+==============  =========  ====================================================
+clk             in         1 MHz clock
+rst_n           in         asynchronous reset, low: IDLE, bridge open, DUMP
+                           closed, code 0
+start           in         starts a round when seen in IDLE
+code[4:0]       in         binary code, followed in IDLE and captured when a
+                           round starts
+phase_len[7:0]  in         cycles of each phase, captured at the start
+gap_len[7:0]    in         cycles of the gap, captured at the start
+discharge_len   in         cycles of NA and NB closed after a round, 0 for
+[7:0]                      none, captured at the start
+pa, pb, na, nb  out        bridge switches, 1 closed
+dump            out        dump switch, 1 closed
+therm[30:0]     out        thermometer code, therm[i] = (i < code)
+busy            out        a round is under way
+==============  =========  ====================================================
+
+A phase pair closes and opens on one edge. DUMP stays closed in the first
+and last cycle of each phase, so it closes one cycle before the pair opens
+and opens one cycle after it closes. The gap is at least one cycle, and
+DISCHARGE begins with one cycle with the whole bridge open before NA and NB
+close. A length of 0 counts as one cycle.
+
+``make rtl-test`` runs tb/bridge_ctrl_tb.v in Icarus Verilog against a
+timeline model of the round, every cycle, in 12 cases (reset, reset in the
+anodic phase, two 200/100/200 rounds with and without discharge, code 1
+written in the gap of a code-31 round, start held high, lengths 0, 1, 2, 3
+and 255, all 32 codes). ``make proofs`` runs tb/bridge_ctrl.sby: the prove
+task (abc pdr) proves no leg shoot-through, break-before-make within a leg
+and between the pairs, each pair changing on one edge, a path for the mirror
+in every cycle with DUMP's overlap, the reset state, a thermometer held
+through the round, and equal anodic and cathodic on-times, over any inputs;
+the cover task reaches every state and a whole round with discharge. A
+status other than PASS fails the target. tests/test_rtl.py applies three
+planted bugs from tests/faults/ to copies (DUMP opening one edge early, the
+code followed during the gap, a bottom switch closing one edge late); the
+proof and the testbench fail on each.
+

@@ -1,14 +1,35 @@
 # ----------------------------------------------------------------------------
-# analysis/__main__.py    DNL and noise checks of a sign-off build
+# analysis/__main__.py    checks of a sign-off build's bench runs
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
+import tomllib
+from pathlib import Path
 
-from . import AnalysisError, linearity, noise
+from . import AnalysisError, charge, linearity, noise, stress
 
-# corners x samples, and corners
-RUNS = {"dnl": 5 * 40, "noise": 5}
+# corners x samples, corners, and corners x codes 1 and 31
+RUNS = {"dnl": 5 * 40, "noise": 5, "charge": 5 * 2}
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+MISSES = Path(__file__).with_name("misses.toml")
+
+
+def listed(check, name, path=MISSES):
+    """Texts of the listed misses of one check of a configuration."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("miss", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AnalysisError(f"{path}: {error}") from None
+    texts = []
+    for entry in entries:
+        if not all(isinstance(entry.get(key), str) and entry[key]
+                   for key in ("check", "config", "match", "reason")):
+            raise AnalysisError(f"{path}: a miss needs check, config, match and reason")
+        if entry["check"] == check and entry["config"] == name:
+            texts.append(entry["match"])
+    return texts
 
 
 def check_dnl(root, name, runs):
@@ -22,31 +43,86 @@ def check_dnl(root, name, runs):
           f"inl {worst['inl_max_lsb']:.3g} / {worst['inl_min_lsb']:.3g} LSB")
 
 
-def check_noise(root, name, runs):
-    summary = noise.config(root, name, runs)
+def check_noise(root, name, runs, misses=MISSES):
+    summary = noise.config(root, name, runs, listed("noise", name, misses))
     for found in summary["checked"]:
         device, power = found["largest"][0]
         print(f"{found['folder'].name}: {found['irms_na']:.4g} nA, largest "
               f"{device} at {100 * power / found['total_a2']:.1f} %")
-    irms_na, folder = summary["worst"]
-    print(f"noise {name}: {summary['runs']} runs agree with their logs: "
-          f"{irms_na:.4g} nA at worst, at {folder.name}")
+    for folder, text in summary["missed"]:
+        print(f"{folder.name}: listed miss: {text}")
+    agreed = f"{len(summary['checked'])} of {summary['runs']} runs agree with their logs"
+    if summary["worst"]:
+        irms_na, folder = summary["worst"]
+        agreed += f": {irms_na:.4g} nA at worst, at {folder.name}"
+    print(f"noise {name}: {agreed}, {len(summary['missed'])} listed misses")
+
+
+def check_charge(root, name, runs, corners):
+    summary = charge.config(root, name, runs, corners)
+    for found in summary["checked"]:
+        print(f"{found['folder'].name}: anodic {found['q_anodic_pc']:.6g} pC, "
+              f"net {found['q_net_fc']:.6g} fC, imbalance {found['imbalance_pct']:.4g} %, "
+              f"log within {found['charge_off_fc']:.3g} of {found['charge_limit_fc']:.3g} fC "
+              f"and {found['imbalance_off_pct']:.2g} of {charge.IMBALANCE:g} %")
+    for found in summary["reruns"]:
+        print(f"{found['folder'].name}: reltol {charge.compact(found['reltol'])} and "
+              f"{charge.compact(found['tight_reltol'])}, net {found['q_net_fc']:.6g} and "
+              f"{found['tight_q_net_fc']:.6g} fC, apart by {found['difference_fc']:+.3g} fC")
+    print(f"charge {name}: {summary['runs']} runs agree with their logs, "
+          f"{len(summary['reruns'])} reruns within {charge.AGREEMENT_FC:g} fC")
+
+
+def check_stress(folder):
+    if not folder:
+        raise AnalysisError("no run folder given and SIGNOFF_DIR is not set")
+    summary = stress.run(folder)
+    counts = summary["devices"]
+    print(f"stress: {counts['lv']} LV and {counts['hv']} HV devices in {folder}")
+    for figure, label in stress.FIGURES.items():
+        peak = summary["worst"][figure]
+        print(f"{label} worst: {peak.device} {peak.pair} {peak.volts:.4g} V "
+              f"at {1e6 * peak.time:.6g} us")
+    for figure in stress.FIGURES:
+        print(f"{figure} = {summary['worst'][figure].volts:.6g}")
+    return summary
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mould_stim.analysis")
-    parser.add_argument("check", choices=["dnl", "noise"])
-    parser.add_argument("name", help="sign-off configuration, e.g. stim_sky130")
-    parser.add_argument("--runs", type=int,
-                        help="run folders expected (default: 200 for dnl, 5 for noise)")
-    parser.add_argument("--root", default=".", help="project folder holding build/signoff")
+    checks = parser.add_subparsers(dest="check", required=True)
+    for check, about in (("dnl", "200 for dnl"), ("noise", "5 for noise"),
+                         ("charge", "10 for charge")):
+        sub = checks.add_parser(check)
+        sub.add_argument("name", help="sign-off configuration, e.g. stim_sky130")
+        sub.add_argument("--runs", type=int, help=f"run folders expected (default: {about})")
+        sub.add_argument("--root", default=".", help="project folder holding build/signoff")
+        if check == "charge":
+            sub.add_argument("--rerun-corners", default=",".join(CORNERS),
+                             help="corners whose code-1 run is rerun a decade tighter")
+    sub = checks.add_parser("stress", help="post command of the stress bench")
+    sub.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                     help="run folder (default: $SIGNOFF_DIR)")
+    sub.add_argument("--drop-raw", action="store_true",
+                     help="delete the run's raw file once its peaks are printed")
     args = parser.parse_args(argv)
-    runs = RUNS[args.check] if args.runs is None else args.runs
+
     try:
+        if args.check == "stress":
+            check_stress(args.folder)
+            # every node of every device over the whole round is hundreds of
+            # megabytes a run; once the peaks are printed the raw file goes
+            if args.drop_raw:
+                (Path(args.folder) / stress.RAW).unlink()
+            return 0
+        runs = RUNS[args.check] if args.runs is None else args.runs
         if args.check == "dnl":
             check_dnl(args.root, args.name, runs)
-        else:
+        elif args.check == "noise":
             check_noise(args.root, args.name, runs)
+        else:
+            corners = [corner for corner in args.rerun_corners.split(",") if corner.strip()]
+            check_charge(args.root, args.name, runs, [corner.strip() for corner in corners])
     except AnalysisError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -17,6 +17,11 @@ LARGEST = 5
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
+# the closed bottom switch of the noise bench, and its channel thermal
+# generators in each kit's names
+SWITCH = "xdut.xbr.xnb."
+THERMAL = (".id", "_idid", "_ididedge")
+
 
 # ============================================================================
 # Contributions
@@ -99,8 +104,36 @@ def thermal(measured_a2, gds_s, temp_c, band_hz, gain=1.0):
 # ============================================================================
 
 
-def run(folder):
-    """Contributions of one bench run, the total held to the printed irms_na."""
+def switch_thermal(found):
+    """Channel thermal noise of the bottom switch at the output, over its generators."""
+    held = [name for name in found
+            if SWITCH in name and any(name.split("#")[0].endswith(end) for end in THERMAL)]
+    if not held:
+        raise AnalysisError(f"no channel thermal generator of {SWITCH.strip('.')} among the "
+                            f"contributions")
+    return sum(found[name] for name in held)
+
+
+def temperature(deck):
+    """The run's .temp line, degrees C."""
+    deck = Path(deck)
+    try:
+        lines = [line.split() for line in deck.read_text(errors="replace").splitlines()
+                 if line.lower().startswith(".temp")]
+    except FileNotFoundError:
+        raise AnalysisError(f"no deck {deck}") from None
+    if len(lines) != 1 or len(lines[0]) != 2:
+        raise AnalysisError(f"{deck}: {len(lines)} .temp lines, not one with a value")
+    try:
+        return float(lines[0][1])
+    except ValueError:
+        raise AnalysisError(f"{deck}: .temp {lines[0][1]} is not a number") from None
+
+
+def run(folder, switch=True):
+    """Contributions of one bench run, the total held to the printed irms_na, and
+    the bottom switch held to its hand thermal noise (a deck without the bridge
+    leaves that out by switch=False)."""
     folder = Path(folder)
     total, found = contributions(folder / "noise.raw")
     irms_na = math.sqrt(total) * 1e9
@@ -112,9 +145,18 @@ def run(folder):
         raise AnalysisError(f"{log}: irms_na = {value:.9g}, the raw file gives {irms_na:.9g} nA")
 
 
+    # bottom switch against 4kT gds, through the squared gain that the bench
+    # integrated over the band
+    ratio = None
+    if switch:
+        gain2_hz = printed(log, "nb_gain2_hz")
+        gds_s = printed(log, "nb_gds_ms") * 1e-3
+        ratio = thermal(switch_thermal(found), gds_s, temperature(folder / "run.sp"), gain2_hz)
+
     # largest devices
     largest = sorted(devices(found).items(), key=lambda item: item[1], reverse=True)[:LARGEST]
-    return {"folder": folder, "total_a2": total, "irms_na": irms_na, "largest": largest}
+    return {"folder": folder, "total_a2": total, "irms_na": irms_na, "largest": largest,
+            "switch_ratio": ratio}
 
 
 def holds_run(folder):
@@ -122,8 +164,13 @@ def holds_run(folder):
                                    for name in ("run.sp", "run.log", "noise.raw"))
 
 
-def config(root, name, runs):
-    """Every corner's noise run of a configuration."""
+def config(root, name, runs, listed=()):
+    """Every corner's noise run of a configuration.
+
+    A run that fails with a message holding one of the listed texts is a listed
+    miss; every listed text must be met at least once, and any other failure
+    fails.
+    """
     spec = Path(root) / "build" / "signoff" / name / "spec" / "noise"
     if not spec.is_dir():
         raise AnalysisError(f"no folder {spec}")
@@ -131,7 +178,20 @@ def config(root, name, runs):
     if len(folders) != runs:
         raise AnalysisError(f"{spec} holds {len(folders)} runs, not {runs}")
 
-    checked = [run(folder) for folder in folders]
-    worst = max(checked, key=lambda summary: summary["irms_na"])
-    return {"runs": len(checked), "worst": (worst["irms_na"], worst["folder"]),
-            "checked": checked}
+    checked, missed, failed = [], [], []
+    for folder in folders:
+        try:
+            checked.append(run(folder))
+        except AnalysisError as error:
+            text = str(error)
+            match = next((listed_text for listed_text in listed if listed_text in text), None)
+            (missed if match else failed).append((folder, text))
+    if failed:
+        raise AnalysisError("; ".join(text for _, text in failed))
+    unseen = [text for text in listed if not any(text in message for _, message in missed)]
+    if unseen:
+        raise AnalysisError(f"listed misses no longer seen: {', '.join(unseen)}")
+
+    worst = max(checked, key=lambda summary: summary["irms_na"]) if checked else None
+    return {"runs": len(folders), "worst": (worst["irms_na"], worst["folder"]) if worst else None,
+            "checked": checked, "missed": missed}

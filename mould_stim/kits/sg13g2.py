@@ -100,6 +100,9 @@ RULES = {
     "nfet_hv.lmin":             0.45,
     "pfet_hv.wmin":             0.30,
     "pfet_hv.lmin":             0.40,
+    "mim.density_ff_um2":       1.5,        # cap_carea of the kit's models
+    "mim.wmin":                 1.14,
+    "mim.wmax":                 30.0,       # largest single plate the generators draw
 }
 
 # ============================================================================

@@ -122,6 +122,9 @@ RULES = {
     "nfet_hv.lmin":             0.50,
     "pfet_hv.wmin":             0.42,
     "pfet_hv.lmin":             0.50,
+    "mim.density_ff_um2":       2.0,        # sw_cap_mim_ca of the kit's models
+    "mim.wmin":                 1.0,
+    "mim.wmax":                 30.0,       # largest single plate the generators draw
 }
 
 # ============================================================================

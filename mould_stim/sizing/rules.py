@@ -938,6 +938,11 @@ def dump(ctx, design):
     for corner in ctx.corners:
         design.check(rule, corner.name, "dump node at full scale",
                      table.at(corner.name, length, full / w)["vgs"], high=corner.vddh - ceiling)
+    # While the whole bridge is open the electrode floats on a few tens of
+    # femtofarads, and a switch's gate edge kicks it past VSS; a plate on each
+    # pin holds it there. The dump node, idle through a phase, takes one too.
+    design.parts["bridge.pin_hold"] = plate(ctx, rule, ctx.target("bridge", "pin_hold_pf"),
+                                            ctx.target("overshoot", "side_step_um"))
     design.parts["bridge.dump"] = Device("pfet_hv", design.parts["bridge.top"].w,
                                          design.parts["bridge.top"].l)
     design.parts["bridge.dump_load"] = Device("nfet_hv", w, length)
@@ -970,6 +975,62 @@ def shifters(ctx, design):
                      strength(corner, w), low=ratio, unit="")
     design.parts["shifter.pull_up"] = up
     design.parts["shifter.pull_down"] = Device("nfet_hv", w, down_length)
+
+    # complement of the LV input, the DAC's own inverter
+    design.parts["shifter.inverter_n"] = design.parts["dac.inverter_n"]
+    design.parts["shifter.inverter_p"] = design.parts["dac.inverter_p"]
+
+    # While one output swings, the other floats for a moment and the pull-up's
+    # gate-channel capacitance drags it past the rail; a plate on each output
+    # keeps that within the stress rows' 0.1 V.
+    design.parts["shifter.hold"] = plate(ctx, rule, ctx.target("shifter", "hold_pf"),
+                                         ctx.target("overshoot", "side_step_um"))
+
+
+def plate(ctx, rule, capacitance_pf, step):
+    """Equal square MiM plates in parallel (nf of them) of at least the given capacitance."""
+    density = ctx.kit.rule("mim.density_ff_um2")
+    largest = ctx.kit.rule("mim.wmax")
+    area = capacitance_pf * 1e3 / density
+    count = max(1, math.ceil(area / largest ** 2 - 1e-9))
+    side = max(ctx.snap_up(math.sqrt(area / count), step), ctx.kit.rule("mim.wmin"))
+    if side > largest:
+        count += 1
+        side = ctx.snap_up(math.sqrt(area / count), step)
+    design_value = count * side * side * density * 1e-3
+    if design_value < capacitance_pf - 1e-9:
+        raise SizingError(f"{rule}: {count} plates of {side:g} um give {design_value:g} pF")
+    return Device("mim", side, side, nf=count)
+
+
+def compensation(ctx, design):
+    """Loop capacitors of the DAC's regulators, found by transient settling.
+
+    Without them both regulated cascodes and, on SG13G2, the follower loop at
+    IREF's node oscillate once the code steps.
+    """
+    rule = "compensation"
+    step = ctx.target("overshoot", "side_step_um")
+    design.parts["dac.compensation"] = plate(ctx, rule, ctx.target("regulator", "compensation_pf"), step)
+    if ctx.target("regulator", "topology") == "reference-two-stage":
+        design.parts["dac.reference_hold"] = plate(
+            ctx, rule, ctx.target("regulator", "reference_hold_pf"), step)
+
+
+def overshoot_caps(ctx, design):
+    """MiM capacitors from the mirror's gate and cascode lines to VDDH.
+
+    They hold both lines while the bridge moves the output node, one square
+    plate each of the target capacitance.
+    """
+    rule = "overshoot capacitors"
+    target = ctx.target("overshoot", "hold_pf")
+    hold = plate(ctx, rule, target, ctx.target("overshoot", "side_step_um"))
+    design.check(rule, ctx.typical, "plate capacitance",
+                 hold.nf * hold.w * hold.l * ctx.kit.rule("mim.density_ff_um2") * 1e-3, low=target,
+                 unit="pF")
+    design.parts["mirror.hold_gate"] = hold
+    design.parts["mirror.hold_cascode"] = hold
 
 
 # ============================================================================
@@ -1026,6 +1087,8 @@ def size(kit, root=spice.ROOT, targets=None):
     bridge(ctx, design)
     dump(ctx, design)
     shifters(ctx, design)
+    compensation(ctx, design)
+    overshoot_caps(ctx, design)
     return design
 
 
@@ -1049,7 +1112,7 @@ def render(design):
              f'kit = "{kit}"',
              "",
              "# " + "=" * 76,
-             "# Devices: w and l in um, one finger",
+             "# Devices: w and l in um; nf fingers, or plates in parallel for a MiM part",
              "# " + "=" * 76]
     for name, device in design.parts.items():
         lines += ["", f"[{name}]",

@@ -18,15 +18,22 @@ set-up and test:
 `make` creates a Python venv in build/venv (it sees the machine's klayout
 and numpy and adds pytest), then writes every layout of both kits to
 build/KIT/gds and every schematic netlist to build/KIT/spice. `make check`
-runs the tests, then `signoff run` on every configuration in signoff/, and
-fails if any run ends in SIGNOFF FAIL or SIGNOFF ERROR. It ends with `make
-analysis`, the project's own cross-checks of those runs: DNL and INL are
-recomputed with numpy from the raw file of each of the 200 dnl runs per kit
-and held to report.json, and every noise contribution of the noise bench
-must be finite and not negative. CI runs `bash .ci/run`, which calls `make
-check` and prints signoff/pending. On 8 cores the stim configurations take
-about 10 minutes (SG13G2) and 14 minutes (SKY130), and the whole CI run
-about 30 minutes.
+runs the tests, the bridge controller's Icarus testbench (`make rtl-test`)
+and its SymbiYosys proofs (`make proofs`), then `signoff run` on every
+configuration in signoff/, and fails if any run ends in SIGNOFF FAIL or
+SIGNOFF ERROR. The transient benches load the controller through ngspice's
+d_cosim from build/rtl/bridge_ctrl.vvp (`make rtl`). `make check` ends with
+`make analysis`, the project's own cross-checks of those runs: DNL and INL
+are recomputed with numpy from the raw file of each of the 200 dnl runs per
+kit and held to report.json, every noise contribution of the noise bench
+must be finite and not negative and the bottom switch's noise must lie
+within a factor of 2 of 4kT gds, and every round's charge is recomputed
+with numpy and the code-1 rounds rerun a decade tighter. A failure that
+mould_stim/analysis/misses.toml lists is printed as a listed miss, and that
+miss must occur. CI runs `bash .ci/run`, which calls `make check` and prints
+signoff/pending. The Makefile sets OMP_THREAD_LIMIT=1, because ngspice here
+starts a second OpenMP thread in every run even with num_threads=1 in the
+.spiceinit that signoff writes. CI_TIME
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
@@ -50,6 +57,8 @@ The project needs the following tools on the machine.
 |---|---|
 | signoff | the project's sign-off command (`signoff help`) |
 | KLayout, Magic, netgen, ngspice | run by signoff |
+| Icarus Verilog 13, with ngspice's ivlng.so and ivlng.vpi | the controller's testbench, and its co-simulation in the transient benches |
+| SymbiYosys, Yosys, ABC, Yices | the controller's proofs |
 | Python 3.11 or newer, with klayout and numpy | the generators |
 | sky130A and ihp-sg13g2 under PDK_ROOT | the process kits |
 
@@ -74,9 +83,10 @@ The folders are listed in the following table.
 | mould_stim/ | the library: kits, devices, router, blocks, netlist templates, build, sizing, analysis |
 | design/ | targets of the sizing rules; per kit, device tables, the generated sizing file and the device-sweep file |
 | cells/KIT/ | schematic netlists, generated from the templates |
-| benches/ | ngspice decks, shared by both kits: unit, dnl, fs, drop, noise |
+| rtl/, tb/ | the bridge controller, its testbench and its proofs |
+| benches/ | ngspice decks, shared by both kits: unit, dnl, fs, drop, noise, charge, stress |
 | signoff/ | configurations, the copied locked limits, pending |
-| tests/ | pytest |
+| tests/ | pytest, with tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted bugs |
 | doc/ | design review, sizing, reports and studies |
 
 ## 4 Status
@@ -86,11 +96,12 @@ The DAC unit source (dac_unit) and the bias diode (dac_bias) are drawn on
 both kits at those sizes, and pass drc, lvs and pex in
 `signoff run signoff/stim_sky130.toml` and
 `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
-doc/reports/unit.rst. The schematic of stim_core (DAC, bias tree, mirror and
-shield cascode) meets the DNL, INL, full-scale, noise and, on SG13G2, drop
-rows at all five corners on the schematic, and SKY130 misses the drop row at
-ff_cold (doc/reports/schematic.rst). Those rows stay open until stim_core is
-laid out. The device sweep of the primitive library passes drc, lvs and pex
-in the two prims configurations. Every other row, cell and fault of the core
-stands in signoff/pending, and doc/design_review.rst says what covers each
-finding of the plan's review.
+doc/reports/unit.rst. The schematic of the whole core (DAC, bias tree,
+mirror and shield cascode, H-bridge, dump path and level shifters) meets
+every binding row at all five corners on both kits, the charge and stress
+rounds driven by the controller in rtl/ (doc/reports/schematic.rst). Those
+rows stay open until stim_core is laid out. The controller's testbench and
+proofs pass. The device sweep of the primitive library passes drc, lvs and
+pex in the two prims configurations. Every other row, cell and fault of the
+core stands in signoff/pending, and doc/design_review.rst says what covers
+each finding of the plan's review.
