@@ -10,10 +10,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := build/rtl
 FORMAL  := build/formal
 
-# ngspice starts a second OpenMP thread per run even with num_threads=1 in
-# its .spiceinit; the limit keeps every run to one thread
-export OMP_THREAD_LIMIT := 1
-
 .PHONY: all layouts netlists cells tables sizes rtl rtl-test proofs check test signoff analysis clean
 
 all: layouts netlists

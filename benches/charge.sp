@@ -62,7 +62,9 @@ RCT    cdl eb  40meg
 set numdgt = 12
 tran 20n 570.5u 0 200n
 * anodic 20.5 us to 220.5 us, gap to 320.5 us, cathodic to 520.5 us, rest
-meas tran anodic_start when v(dump) = 0.5 fall = 1
+* DUMP first opens a cycle into the round; a controller that did not load
+* leaves no such edge, and the failed measure voids the run
+meas tran anodic_start when v(dump) = 0.5 fall = 1 from = 1u
 meas tran q_anodic integ i(vsense) from = 0 to = 270.5u
 meas tran q_net integ i(vsense) from = 0 to = 570.5u
 let t_split_us = 270.5

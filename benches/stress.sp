@@ -63,7 +63,9 @@ set numdgt = 12
 tran 20n 672u 0 200n
 * anodic 20.5 us to 220.5 us, gap to 320.5 us, cathodic to 520.5 us, one
 * open cycle, discharge to 571.5 us, rest
-meas tran anodic_start when v(dump) = 0.5 fall = 1
+* DUMP first opens a cycle into the round; a controller that did not load
+* leaves no such edge, and the failed measure voids the run
+meas tran anodic_start when v(dump) = 0.5 fall = 1 from = 1u
 meas tran discharge_start when v(na) = 0.5 rise = 2
 let anodic_start_us = 1e6 * anodic_start
 let discharge_start_us = 1e6 * discharge_start

@@ -160,9 +160,8 @@ corners, with 40 fixed-seed mismatch samples at each corner for the DNL,
 INL and full_scale_mismatch rows (200 runs each), and from ``signoff sim
 signoff/stim_KIT.toml drop --schematic --samples 0`` for the drop row after
 its step was widened to 20 mV. The two configurations ran at the same time
-on 8 cores, with ngspice then starting two threads a run, and their spec
-checks took 4051 s and 3791 s; section 5 gives the times of one thread a
-run. Each cell gives the worst value, its corner and sample or code, or the
+on 8 cores, and their spec checks took 4051 s and 3791 s; section 5 gives
+the times of single runs. Each cell gives the worst value, its corner and sample or code, or the
 range over the corners. The results are listed in the following table.
 
 ====================  ==============  ====================  ====================
@@ -303,16 +302,16 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   corners are their only check. Loop gain and phase margin are not
   measured, and the SG13G2 regulators settle to within 10 mV of VX in about
   4 us with a slow tail.
-- **Spurious DC points.** A dnl deck run with itl2 = 300 gave a different
-  dnl_max_lsb (0.0172 against 0.0131 LSB) on the same sample, so one of its
-  32 operating points has a second solution. Nothing in the benches proves
-  that every point is the circuit's own, and the numpy recomputation reads
-  the same currents.
-- **Run time.** Through the bridge a dnl run takes about 17 s (SKY130) and
-  20 s (SG13G2) of one thread, against 7 s and 12 s before, and a charge
-  or stress round 60 s to 120 s. ngspice started a second OpenMP thread
-  in every run despite num_threads = 1 (seen with gdb, both threads at
-  100 % CPU); the Makefile sets OMP_THREAD_LIMIT = 1.
+- **Spurious DC points.** The clamp removed the 123 V points of IREF's
+  node that the solver found, but nothing in the benches proves that every
+  point is the circuit's own, and the numpy recomputation reads the same
+  currents. A SKY130 dnl deck (tt, sample 1) rerun with itl2 = 200
+  and 300 gave the same DNL and INL to within 1e-8 LSB.
+- **Run time.** Every DC point of the SKY130 benches still needs gmin
+  stepping, and through the bridge a drop run at 5 mV steps took over 14
+  minutes of CPU, so the drop bench steps 20 mV. A charge or stress round
+  takes about 60 s to 75 s of one thread on SKY130 and about 120 s on
+  SG13G2 (tt, code 31, an idle machine). CI_RUNTIME
 - **Fixed offset of the net charge.** The net charge at code 1 is about
   -60 fC whatever the corner, so it does not come from the current. Its
   source (the switches' charge injection or the pin plates) was not traced.

@@ -31,9 +31,7 @@ within a factor of 2 of 4kT gds, and every round's charge is recomputed
 with numpy and the code-1 rounds rerun a decade tighter. A failure that
 mould_stim/analysis/misses.toml lists is printed as a listed miss, and that
 miss must occur. CI runs `bash .ci/run`, which calls `make check` and prints
-signoff/pending. The Makefile sets OMP_THREAD_LIMIT=1, because ngspice here
-starts a second OpenMP thread in every run even with num_threads=1 in the
-.spiceinit that signoff writes. CI_TIME
+signoff/pending. CI_TIME
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
