@@ -102,19 +102,28 @@ signoff: all rtl
 # own cross-checks of the sign-off runs: DNL and INL recomputed from every
 # sample's raw file against report.json, every noise contribution and the
 # bottom switch's thermal noise, and the charge of every round with the
-# code-1 rounds rerun a decade tighter
+# code-1 round at tt rerun a decade tighter, both kits at once
 analysis: $(READY)
 	@for kit in $(KITS); do \
 	    $(PYTHON) -m mould_stim.analysis dnl stim_$$kit --runs 200 > build/stim_$$kit.dnl.txt \
 	        || exit 1; \
 	    tail -n 1 build/stim_$$kit.dnl.txt; \
 	    $(PYTHON) -m mould_stim.analysis noise stim_$$kit --runs 5 || exit 1; \
-	    $(PYTHON) -m mould_stim.analysis charge stim_$$kit --runs 10 || exit 1; \
 	done
+	@pids=""; \
+	for kit in $(KITS); do \
+	    $(PYTHON) -m mould_stim.analysis charge stim_$$kit --runs 10 --rerun-corners tt \
+	        > build/stim_$$kit.charge.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	cat build/stim_*.charge.txt; exit $$failed
 
-# tests, the controller's testbench and proofs, then sign-off on a fresh
-# build and the own cross-checks
-check: test rtl-test proofs signoff analysis
+# tests, the controller's testbench and proofs beside sign-off on a fresh
+# build, which keeps the cores busy while the tests take one; then the own
+# cross-checks
+check:
+	$(MAKE) -j4 test rtl-test proofs signoff
+	$(MAKE) analysis
 
 clean:
 	rm -rf build

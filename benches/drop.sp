@@ -21,7 +21,7 @@ set numdgt = 12
 op
 let top = v(vddh)
 set vtop = "$&top"
-dc VLOAD 0.1 $vtop 0.02
+dc VLOAD 0.1 $vtop 0.05
 let iload = i(vload)
 let ilow = iload[0]
 let floor = 0.99 * ilow

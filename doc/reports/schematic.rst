@@ -97,7 +97,10 @@ closed) and load EA with RS (4.7 kOhm) alone, returned to VSS through NB.
 The transient benches load the electrode with the full model (RS in series
 with CDL = 330 nF, shunted by RCT = 40 MOhm), discharged at the start, and
 take every switch and thermometer line from the state machine through
-ngspice's d_cosim (Icarus Verilog), at 1 MHz.
+ngspice's d_cosim (Icarus Verilog), clocked at 1 MHz by a digital source.
+With an analog clock source the solver resolved all 1140 clock edges, and a
+round took 2.5 times as long for the same charge (within 0.2 fC at code 1
+on both kits at tt).
 
 The benches are listed in the following table.
 
@@ -131,9 +134,10 @@ takes whole codes (7 s a run). The deck tells the kits apart by VDDH. The
 times are of ``signoff sim signoff/stim_KIT.toml dnl --corner tt --schematic
 --samples 0``.
 
-The drop bench sweeps a source in place of the load in 20 mV steps and reads
-V(EA) where the current has fallen by 1 %; the 5 mV steps of the first
-version took over 14 minutes of CPU a run through the bridge on SKY130.
+The drop bench sweeps a source in place of the load in 50 mV steps and reads
+V(EA) where the current has fallen by 1 %, interpolated between steps; the
+5 mV steps of the first version took over 14 minutes of CPU a run through
+the bridge on SKY130, where every DC point needs gmin stepping.
 
 The charge bench integrates i(vsense) with ``meas tran ... integ`` from 0 to
 the middle of the gap (anodic charge) and to the end of the rest (net
@@ -158,8 +162,8 @@ The figures below come from ``signoff run signoff/stim_sky130.toml -v`` and
 ``signoff run signoff/stim_sg13g2.toml -v`` on the schematic, at the five
 corners, with 40 fixed-seed mismatch samples at each corner for the DNL,
 INL and full_scale_mismatch rows (200 runs each), and from ``signoff sim
-signoff/stim_KIT.toml drop --schematic --samples 0`` for the drop row after
-its step was widened to 20 mV. The two configurations ran at the same time
+signoff/stim_KIT.toml drop --schematic --samples 0`` for the drop row at
+20 mV steps (CI now runs it at 50 mV). The two configurations ran at the same time
 on 8 cores, and their spec checks took 4051 s and 3791 s; section 5 gives
 the times of single runs. Each cell gives the worst value, its corner and sample or code, or the
 range over the corners. The results are listed in the following table.
@@ -242,8 +246,10 @@ noise to 4kT gds times its squared gain integrated over the band, within a
 factor of 2 (section 5 for SKY130). It recomputes every charge run's
 anodic and net charge and imbalance with numpy from charge.raw and holds
 them to the printed figures (1 fC plus 1e-6 of the anodic charge, and
-1e-6 %), and reruns the code-1 round at every corner a decade tighter in
-reltol, whose net charge must agree within 20 fC. Run on the
+1e-6 %), and reruns the code-1 round at tt a decade tighter in reltol,
+whose net charge must agree within 20 fC. The code-1 rounds of all five
+corners were rerun once with ``--rerun-corners
+tt,ss_hot,ss_cold,ff_hot,ff_cold``. Run on the
 runs above (``build/venv/bin/python -m mould_stim.analysis charge
 stim_KIT``), the numpy charges agreed with the logs within 1.9 fC, and the
 tighter reruns moved the code-1 net charge by at most 0.33 fC on SKY130
@@ -309,7 +315,7 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   and 300 gave the same DNL and INL to within 1e-8 LSB.
 - **Run time.** Every DC point of the SKY130 benches still needs gmin
   stepping, and through the bridge a drop run at 5 mV steps took over 14
-  minutes of CPU, so the drop bench steps 20 mV. A charge or stress round
+  minutes of CPU, so the drop bench steps 50 mV. A charge or stress round
   takes about 60 s to 75 s of one thread on SKY130 and about 120 s on
   SG13G2 (tt, code 31, an idle machine). CI_RUNTIME
 - **Fixed offset of the net charge.** The net charge at code 1 is about
