@@ -11,6 +11,18 @@ from . import sizes as sizing
 # Templates
 # ============================================================================
 
+# the bridge and its shifters, the same in both kits' stim_core
+CORE_SWITCHES = """\
+* level shifters; the top and dump switches close on a low gate
+XLPA  PA    hpa   gpa   VDDL  VDDH  VSS   shifter
+XLPB  PB    hpb   gpb   VDDL  VDDH  VSS   shifter
+XLNA  NA    gna   lna   VDDL  VDDH  VSS   shifter
+XLNB  NB    gnb   lnb   VDDL  VDDH  VSS   shifter
+XLDP  DUMP  hdump gdump VDDL  VDDH  VSS   shifter
+XBR   mout  EA    EB    gpa   gpb   gna   gnb   gdump VDDH  VSS   bridge
+.ends stim_core
+"""
+
 # Written apart from the layout code, so that LVS compares two descriptions.
 # A template is shared by both kits, or given per kit where the topology
 # differs. ${units}, ${codes} and the copy counts are filled in by render().
@@ -190,30 +202,14 @@ XHD   dump  VSS   ${mim} ${bridge_pin_hold}
 XBIAS IREF  vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
 XDAC  top   ${codes} IREF vp VDDL VSS dac
 XMIR  top   mout  vph   vnh   icb   VDDH  VSS   mirror
-* level shifters; the top and dump switches close on a low gate
-XLPA  PA    hpa   gpa   VDDL  VDDH  VSS   shifter
-XLPB  PB    hpb   gpb   VDDL  VDDH  VSS   shifter
-XLNA  NA    gna   lna   VDDL  VDDH  VSS   shifter
-XLNB  NB    gnb   lnb   VDDL  VDDH  VSS   shifter
-XLDP  DUMP  hdump gdump VDDL  VDDH  VSS   shifter
-XBR   mout  EA    EB    gpa   gpb   gna   gnb   gdump VDDH  VSS   bridge
-.ends stim_core
-""",
+""" + CORE_SWITCHES,
         "sg13g2": """\
 * stim_core: DAC, bias tree, mirror, bridge and its level shifters
 .subckt stim_core VDDL VDDH VSS IREF ${codes} PA PB NA NB DUMP EA EB
 XBIAS vb    vp    vph   vnh   icb   VDDL  VDDH  VSS   stim_bias
 XDAC  top   ${codes} IREF vb vp VDDL VSS dac
 XMIR  top   mout  vph   vnh   icb   VDDH  VSS   mirror
-* level shifters; the top and dump switches close on a low gate
-XLPA  PA    hpa   gpa   VDDL  VDDH  VSS   shifter
-XLPB  PB    hpb   gpb   VDDL  VDDH  VSS   shifter
-XLNA  NA    gna   lna   VDDL  VDDH  VSS   shifter
-XLNB  NB    gnb   lnb   VDDL  VDDH  VSS   shifter
-XLDP  DUMP  hdump gdump VDDL  VDDH  VSS   shifter
-XBR   mout  EA    EB    gpa   gpb   gna   gnb   gdump VDDH  VSS   bridge
-.ends stim_core
-""",
+""" + CORE_SWITCHES,
     },
 }
 
