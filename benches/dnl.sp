@@ -61,6 +61,11 @@ set numdgt = 12
 op
 let step = 1 / v(nsub)
 set substeps = "$&v(nsub)"
+* whole codes fall back to gmin stepping at every point, so the first
+* Newton attempt at each point is skipped there
+if $substeps = 1
+  option noopiter
+end
 dc VCODE 0 31 $&step
 let isweep = i(vsense)
 let top = v(xdut.top)
