@@ -128,11 +128,13 @@ stress the same round, one open cycle, 50 us of discharge    lv_peak_v,
 The dnl bench ramps thermometer line k from code k to k + 1. On SG13G2 a
 whole code per step moves a unit's current from the dump node to the output
 in one Newton solve, which fell back to gmin stepping at every code and took
-80 s a run. With 32 sub-steps a code it takes 12 s. SKY130, run in the kit's
-HSPICE mode, needed gmin stepping at every point whatever the step, so it
-takes whole codes (7 s a run). The deck tells the kits apart by VDDH. The
-times are of ``signoff sim signoff/stim_KIT.toml dnl --corner tt --schematic
---samples 0``.
+80 s a run. With 32 sub-steps a code it took 12 s before the bridge (22 s
+with it, tt sample 1 on an idle machine; 8 and 16 sub-steps fell back to
+gmin stepping again and took longer). SKY130, run in the kit's HSPICE mode,
+needs gmin stepping at every point whatever the step, so it takes whole
+codes and skips the first Newton attempt at each (``option noopiter``,
+which cut the iterations of tt sample 1 from 16390 to 13158 with the same
+DNL to 1e-10 LSB). The deck tells the kits apart by VDDH.
 
 The drop bench sweeps a source in place of the load in 50 mV steps and reads
 V(EA) where the current has fallen by 1 %, interpolated between steps; the
