@@ -7,13 +7,13 @@ VDDL vddl 0 {vdd}
 VDDH vddh 0 {vddh}
 IREF 0 iref {iref}
 
-* controller inputs: 1 MHz clock rising at 0.5 us and every 1 us after,
-* reset released at 1.9 us, start seen by the edge at 20.5 us, which leaves
-* the DAC and mirror 18 us to settle into the dump path at the code. The
-* clock is digital; an analog one made the solver resolve all its edges.
-VOSC  osc   0 0
-.model clock d_osc(cntl_array = [0 1] freq_array = [1e6 1e6] duty_cycle = 0.5 init_phase = 0)
-ACLK  osc   dclk clock
+* controller inputs: 1 MHz clock crossing its threshold at 0.5 us and every
+* 1 us after, reset released at 1.9 us, start seen by the edge at 20.5 us,
+* which leaves the DAC and mirror 18 us to settle into the dump path at the
+* code. The clock is analog with slow edges: a digital d_osc clock made the
+* co-simulation fail on a rejected time step ("time reversal" in the Icarus
+* shim), and 50 ns edges take fewer steps than 1 ns ones.
+VCLK  clk   0 pulse(0 1 0.475u 50n 50n 0.45u 1u)
 VRST  rst   0 pwl(0 0 1.9u 0 1.901u 1)
 VGO   go    0 pwl(0 0 19.9u 0 19.901u 1 20.9u 1 20.901u 0)
 VHI   hi    0 1
@@ -24,7 +24,7 @@ VC2   c2    0 {floor(code / 4) - 2 * floor(code / 8)}
 VC1   c1    0 {floor(code / 2) - 2 * floor(code / 4)}
 VC0   c0    0 {code - 2 * floor(code / 2)}
 .model logic_in adc_bridge(in_low = 0.5 in_high = 0.5)
-AIN [rst go c4 c3 c2 c1 c0 hi lo] [drst dgo dc4 dc3 dc2 dc1 dc0 dhi dlo] logic_in
+AIN [clk rst go c4 c3 c2 c1 c0 hi lo] [dclk drst dgo dc4 dc3 dc2 dc1 dc0 dhi dlo] logic_in
 
 * the state machine, compiled from rtl/bridge_ctrl.v; lengths 200, 100 and
 * a discharge of 50, MSB first
@@ -63,7 +63,7 @@ RCT    cdl eb  40meg
 
 .control
 set numdgt = 12
-tran 20n 672u 0 200n
+tran 20n 672u 0 500n
 * anodic 20.5 us to 220.5 us, gap to 320.5 us, cathodic to 520.5 us, one
 * open cycle, discharge to 571.5 us, rest
 * DUMP first opens a cycle into the round; a controller that did not load

@@ -97,10 +97,13 @@ closed) and load EA with RS (4.7 kOhm) alone, returned to VSS through NB.
 The transient benches load the electrode with the full model (RS in series
 with CDL = 330 nF, shunted by RCT = 40 MOhm), discharged at the start, and
 take every switch and thermometer line from the state machine through
-ngspice's d_cosim (Icarus Verilog), clocked at 1 MHz by a digital source.
-With an analog clock source the solver resolved all 1140 clock edges, and a
-round took 2.5 times as long for the same charge (within 0.2 fC at code 1
-on both kits at tt).
+ngspice's d_cosim (Icarus Verilog), clocked at 1 MHz by an analog source
+with 50 ns edges through an adc_bridge. A digital clock (d_osc) made a round
+2.5 times faster for the same charge (within 0.2 fC at code 1 on both kits
+at tt), but in the CI run of commit b533a76 two of the 15 SG13G2 stress runs
+stopped with "time reversal in Icarus Shim VPI", a time step rejected after
+the co-simulator had moved on. The 50 ns edges take about 30 % fewer steps
+than 1 ns ones.
 
 The benches are listed in the following table.
 
@@ -319,7 +322,9 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   stepping, and through the bridge a drop run at 5 mV steps took over 14
   minutes of CPU, so the drop bench steps 50 mV. A charge or stress round
   takes about 60 s to 75 s of one thread on SKY130 and about 120 s on
-  SG13G2 (tt, code 31, an idle machine). CI_RUNTIME
+  SG13G2 (tt, code 31, an idle machine), and the two stim configurations
+  take 20 to 25 minutes each in CI, above the plan's budget of 20 minutes
+  for the whole run on 8 cores.
 - **Fixed offset of the net charge.** The net charge at code 1 is about
   -60 fC whatever the corner, so it does not come from the current. Its
   source (the switches' charge injection or the pin plates) was not traced.
@@ -333,6 +338,10 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 - **Reset release.** The state machine's reset is asynchronous in both
   edges, and its release is not synchronised to the clock. The proofs
   assume that it changes between edges.
+- **Co-simulation rollback.** ngspice's Icarus shim cannot take back a
+  clock edge when the analog solver rejects a step behind it. The analog
+  clock avoided that in every run made, but nothing in the benches rules it
+  out, and such a run fails rather than passes.
 - **Operating point of the transient benches.** The state machine's outputs
   read 0 until its first edge, and the benches hold DUMP closed by a
   behavioural source for the first 0.6 us so that the operating point has a

@@ -31,7 +31,10 @@ within a factor of 2 of 4kT gds, and every round's charge is recomputed
 with numpy and the code-1 rounds rerun a decade tighter. A failure that
 mould_stim/analysis/misses.toml lists is printed as a listed miss, and that
 miss must occur. CI runs `bash .ci/run`, which calls `make check` and prints
-signoff/pending. CI_TIME
+signoff/pending and the run time of each configuration. On 8 cores each stim
+configuration takes about 20 to 25 minutes, most of it in the 200 dnl runs
+and the 25 transient rounds per kit, and .ci/run bounds `make check` at 58
+minutes.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
