@@ -151,8 +151,8 @@ The findings and their cover are listed in the following table.
        bottom switch NB's gds and its squared gain to the electrode over the
        band (an AC run of a test current across it), and the check holds
        NB's channel noise to 4kT gds times that gain within a factor of 2,
-       with tests just inside and past both ends. On SG13G2 it holds (1.04
-       at tt). On SKY130 the kit's model gives NB a negative channel noise
+       with tests just inside and past both ends. On SG13G2 it holds (1.02
+       to 1.09 over the corners). On SKY130 the kit's model gives NB a negative channel noise
        at every corner, the trap itself, and the check refuses those runs;
        the miss is listed in mould_stim/analysis/misses.toml and printed by
        ``make analysis`` (doc/reports/schematic.rst, section 5).

@@ -230,7 +230,8 @@ def test_command_line(tmp_path, capsys):
     make_config(tmp_path, {"tt": 4e-14, "ss_hot": 9e-14})
     assert main(["noise", "stim_test", "--runs", "2", "--root", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "ss_hot: 300 nA, largest onoise_total_r1 at 100.0 %"
+    assert lines[0] == ("ss_hot: 300 nA, largest onoise_total_r1 at 100.0 %, bottom switch at "
+                        "1 times 4kT gds")
     assert lines[-1] == ("noise stim_test: 2 of 2 runs agree with their logs: 300 nA at worst, "
                          "at ss_hot, 0 listed misses")
     assert main(["noise", "stim_test", "--root", str(tmp_path)]) == 1
@@ -343,5 +344,6 @@ def test_misses_file_is_read_strictly(tmp_path):
 
 def test_committed_misses_file_reads():
     from mould_stim.analysis.__main__ import listed
-    assert listed("noise", "stim_sky130") == ["xdut.xbr.xnb.msky130_fd_pr__nfet_g5v0d10v5.id"]
+    assert listed("noise", "stim_sky130") == [
+        "onoise_total.m.xdut.xbr.xnb.msky130_fd_pr__nfet_g5v0d10v5"]
     assert listed("noise", "stim_sg13g2") == []

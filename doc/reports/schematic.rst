@@ -259,9 +259,9 @@ runs above (``build/venv/bin/python -m mould_stim.analysis charge
 stim_KIT``), the numpy charges agreed with the logs within 1.9 fC, and the
 tighter reruns moved the code-1 net charge by at most 0.33 fC on SKY130
 (tt, -58.42 fC against -58.09 fC) and 0.12 fC on SG13G2 (ss_hot). The
-dnl check agreed on all 200 runs of each kit. The noise check ran on a
-noise deck with the test current outside CI (ratio 1.04 on SG13G2 at tt),
-because these runs predate it.
+dnl check agreed on all 200 runs of each kit. The noise check's bottom
+switch figures are from the CI run of commit 56423c8 (section 5), because
+these runs predate the test current.
 
 4 Bias points of the review
 ===========================
@@ -299,15 +299,16 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 
 - **SKY130 noise runs refused by the own check.** The kit's
   nfet_g5v0d10v5 model gives the closed bottom switch NB a negative channel
-  noise at every corner (-6.6e-31 A^2 at tt, -3.8e-30 A^2 at ff_cold, with
-  tnoimod = 1 in deep triode), and the noise check refuses a negative
-  contribution, so it cannot cross-check SKY130's irms_na. The switch's hand
-  value, 4kT gds times its squared gain over the band, is about 5e-33 A^2
-  against a total of 1.7e-15 A^2, so the row's figure is not moved by it.
-  The miss is listed in mould_stim/analysis/misses.toml, which the check
-  requires to occur, and any other failure still fails. On SG13G2 the check
-  holds NB to its hand value (ratio 1.04 at tt, from a run of the noise
-  deck outside CI).
+  noise at every corner (-3.7e-27 A^2 from its thermal generator at tt, and
+  a negative device total of -2.9e-27 A^2 at ff_cold, with tnoimod = 1 in
+  deep triode), and the noise check refuses a negative contribution, so it
+  cannot cross-check SKY130's irms_na. The switch's hand value, 4kT gds
+  times its squared gain over the band, is 5.1e-28 A^2 at tt against a
+  total of 1.7e-15 A^2, so the row's figure is not moved by it. The miss is
+  listed in mould_stim/analysis/misses.toml, which the check requires to
+  occur, and any other failure still fails. On SG13G2 the check holds NB
+  to its hand value at 1.02 to 1.09 times 4kT gds over the five corners.
+  The figures are from the CI run of commit 56423c8.
 - **Loop stability found by transient only.** The compensation plates were
   chosen by short transients at tt, and the charge and stress rows at all
   corners are their only check. Loop gain and phase margin are not

@@ -48,7 +48,8 @@ def check_noise(root, name, runs, misses=MISSES):
     for found in summary["checked"]:
         device, power = found["largest"][0]
         print(f"{found['folder'].name}: {found['irms_na']:.4g} nA, largest "
-              f"{device} at {100 * power / found['total_a2']:.1f} %")
+              f"{device} at {100 * power / found['total_a2']:.1f} %, bottom switch at "
+              f"{found['switch_ratio']:.3g} times 4kT gds")
     for folder, text in summary["missed"]:
         print(f"{folder.name}: listed miss: {text}")
     agreed = f"{len(summary['checked'])} of {summary['runs']} runs agree with their logs"
