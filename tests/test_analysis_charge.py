@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import transient_raw
 from mould_stim.analysis import AnalysisError, charge
 from mould_stim.analysis.__main__ import main
 
@@ -27,15 +28,7 @@ NET = ANODIC - 10e-6 * (500.9e-6 - 301e-6)
 
 
 def write_raw(path, columns):
-    values = np.column_stack([np.asarray(column, dtype=np.float64)
-                              for column in columns.values()])
-    header = ["Title: * charge: made by the test", "Plotname: Transient Analysis",
-              "Flags: real", f"No. Variables: {len(columns)}", f"No. Points: {len(values)}",
-              "Variables:"]
-    header += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'current'}"
-               for i, name in enumerate(columns)]
-    header.append("Binary:")
-    path.write_bytes(("\n".join(header) + "\n").encode() + values.astype("<f8").tobytes())
+    transient_raw.write_raw(path, columns, "current", "charge")
 
 
 def make_run(folder, shift=None, current="i(vsense)", extra="", skip=None):

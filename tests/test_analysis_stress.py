@@ -9,9 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
+import transient_raw
 from mould_stim.analysis import AnalysisError, stress
 
 CASES = Path(__file__).parent / "cases" / "analysis"
@@ -21,15 +21,7 @@ FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*")
 
 
 def write_raw(path, columns):
-    values = np.column_stack([np.asarray(column, dtype=np.float64)
-                              for column in columns.values()])
-    header = ["Title: * stress: made by the test", "Plotname: Transient Analysis",
-              "Flags: real", f"No. Variables: {len(columns)}", f"No. Points: {len(values)}",
-              "Variables:"]
-    header += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}"
-               for i, name in enumerate(columns)]
-    header.append("Binary:")
-    path.write_bytes(("\n".join(header) + "\n").encode() + values.astype("<f8").tobytes())
+    transient_raw.write_raw(path, columns, "voltage", "stress")
 
 
 def make_folder(folder, cells=None, run=None):
