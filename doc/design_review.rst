@@ -105,9 +105,10 @@ The findings and their cover are listed in the following table.
      - VSH from a replica chain that tracks the HV NMOS, a standing
        bleed current, windows recomputed with body effect, and code 0 in
        the stress bench.
-     - In part. The shield rule sizes the replica chain, the shield and
-       the bleed so that the shield's source stays 0.1 V under the LV
-       rating at code 0 and VSH lands in its window at every corner.
+     - On the schematic. The shield rule sizes the replica chain, the
+       shield and the bleed so that the shield's source stays 0.1 V under
+       the LV rating at code 0 and VSH lands in its window at every
+       corner.
        test_lv_stack_top_ten_millivolts_either_side and
        test_bias_points_against_a_second_simulation in
        tests/test_sizing_rules.py cover it, the second against ngspice at
@@ -116,7 +117,10 @@ The findings and their cover are listed in the following table.
        prints the shield's source at code 0 in all 200 runs, and the DNL
        and INL rows are met at ss_cold (doc/reports/schematic.rst, section
        4). The bleed sinks from VX beside the units, so the LV cascode
-       carries it too. The stress rows at code 0 come with the bridge.
+       carries it too. The stress bench runs code 0 through the bridge,
+       and the three stress rows are met there at every corner of both
+       kits (doc/reports/schematic.rst, section 3). The rows stay open
+       until stim_core is laid out.
    * - 6
      - SKY130 regulator above its ceiling at ss_cold
      - medium
