@@ -327,8 +327,14 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   take 20 to 25 minutes each in CI, above the plan's budget of 20 minutes
   for the whole run on 8 cores.
 - **Fixed offset of the net charge.** The net charge at code 1 is about
-  -60 fC whatever the corner, so it does not come from the current. Its
-  source (the switches' charge injection or the pin plates) was not traced.
+  -60 fC whatever the corner. Most of it comes from the 2 pF holding plates
+  on EA and EB. With both plates taken out of a scratch copy of
+  cells/sky130/bridge.spice, ``signoff sim signoff/stim_sky130.toml charge
+  --corner tt --schematic --samples 0 --at code=1`` moved the net charge
+  from -58.2 fC to -15.0 fC, and at code 31 from -5.02 pC to -3.91 pC. The
+  plates' share is close to half the charge of one plate at the voltage
+  across RS (45 fC and 1.18 pC by hand). The remaining -15 fC at code 1 was
+  not traced.
 - **Weak-unit fault.** It patches the DAC array and reruns the dnl bench
   (200 runs a kit), and comes with the array's layout. It is listed in
   signoff/pending.

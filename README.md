@@ -99,9 +99,10 @@ both kits at those sizes, and pass drc, lvs and pex in
 `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
 doc/reports/unit.rst. The schematic of the whole core (DAC, bias tree,
 mirror and shield cascode, H-bridge, dump path and level shifters) meets
-every binding row at all five corners on both kits, the charge and stress
-rounds driven by the controller in rtl/ (doc/reports/schematic.rst). Those
-rows stay open until stim_core is laid out. The controller's testbench and
+every binding row but startup at all five corners on both kits, the charge
+and stress rounds driven by the controller in rtl/
+(doc/reports/schematic.rst). Those rows stay open until stim_core is laid
+out. The startup row has no bench yet. The controller's testbench and
 proofs pass. The device sweep of the primitive library passes drc, lvs and
 pex in the two prims configurations. Every other row, cell and fault of the
 core stands in signoff/pending, and doc/design_review.rst says what covers
