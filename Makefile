@@ -102,7 +102,8 @@ signoff: all rtl
 # own cross-checks of the sign-off runs: DNL and INL recomputed from every
 # sample's raw file against report.json, every noise contribution and the
 # bottom switch's thermal noise, and the charge of every round with the
-# code-1 round at tt rerun a decade tighter, both kits at once
+# code-1 round at tt rerun at reltol 1e-6 and half the maximum step, both
+# kits at once
 analysis: $(READY)
 	@for kit in $(KITS); do \
 	    $(PYTHON) -m mould_stim.analysis dnl stim_$$kit --runs 200 > build/stim_$$kit.dnl.txt \

@@ -183,13 +183,15 @@ The findings and their cover are listed in the following table.
      - A code-1 rerun a decade tighter must agree within 20 fC.
      - ``make analysis`` recomputes every charge run with numpy against its
        .meas figures (within 1 fC plus 1e-6 of the anodic charge) and reruns
-       the code-1 round at tt at a decade tighter reltol, whose net charge
-       must agree within 20 fC (mould_stim.analysis.charge).
+       the code-1 round at tt a decade tighter in reltol and at no more than
+       1e-6 (1e-6 from the benches' 1e-3), at half the maximum step, whose
+       net charge must agree within 20 fC (mould_stim.analysis.charge).
        tests/test_analysis_charge.py checks a hand-made pulse against both
-       integrals, the tolerances either side and the reltol found in a deck.
-       Rerun once at all five corners, reltol 1e-4 moved the net charge by
-       at most 0.33 fC on SKY130 and 0.12 fC on SG13G2, and the numpy and
-       .meas charges agreed within 1.9 fC (doc/reports/schematic.rst,
+       integrals, the tolerances either side, the reltol found in a deck
+       either side of 1e-5, and the maximum step halved or missing. Rerun
+       once at all five corners, the tighter runs moved the net charge by
+       at most 0.38 fC on SKY130 and 0.28 fC on SG13G2, and the numpy and
+       .meas charges agreed within 2.8 fC (doc/reports/schematic.rst,
        section 3).
    * - 10
      - Noise sets the unit area

@@ -168,13 +168,15 @@ def test_bad_input_fails(tmp_path, kind, message):
 
 
 @pytest.mark.parametrize("deck, init, reltol, tight", [
-    ("", "", 1e-3, "1e-4"),
-    (".options reltol=1e-4\n", "", 1e-4, "1e-5"),
+    ("", "", 1e-3, "1e-6"),
+    (".options reltol=1e-4\n", "", 1e-4, "1e-6"),
     (".OPTION abstol=1p\n+ RELTOL = 0.5m\n.option reltol=2e-4\n", "option reltol=1e-2\n",
-     2e-4, "2e-5"),
-    ("", "option reltol=1e-5\n", 1e-5, "1e-6"),
+     2e-4, "1e-6"),
+    ("", "option reltol=1.1e-5\n", 1.1e-5, "1e-6"),
+    ("", "option reltol=0.9e-5\n", 0.9e-5, "9e-7"),
 ])
-def test_rerun_sets_reltol_a_decade_tighter(tmp_path, deck, init, reltol, tight):
+def test_rerun_sets_reltol_a_decade_tighter_and_at_most_1e_6(tmp_path, deck, init, reltol,
+                                                            tight):
     spec = make_config(tmp_path, ["tt_code_1"])
     folder = spec / "tt_code_1"
     text = (folder / "run.sp").read_text()
@@ -184,12 +186,39 @@ def test_rerun_sets_reltol_a_decade_tighter(tmp_path, deck, init, reltol, tight)
 
     found = charge.rerun(tmp_path, NAME, folder, out)
     assert found["reltol"] == pytest.approx(reltol)
-    assert found["tight_reltol"] == pytest.approx(reltol / 10)
+    assert found["tight_reltol"] == pytest.approx(float(tight))
+    assert found["max_step"] == pytest.approx(0.5e-6)
+    assert found["tight_max_step"] == pytest.approx(0.25e-6)
     lines = (out / "run.sp").read_text().splitlines()
     assert lines[lines.index(".control") - 1] == f".options reltol={tight}"
+    assert "tran 0.5u 600u 0 2.5e-7" in lines
     assert (out / "electrode.spice").is_file() and (out / "charge.raw").is_file()
     assert found["q_net_fc"] == pytest.approx(1000, abs=1e-3)
     assert found["tight_q_net_fc"] == pytest.approx(1000, abs=1e-3)
+
+
+@pytest.mark.parametrize("line, halved, step", [
+    ("tran 20n 570.5u 0 500n", "tran 20n 570.5u 0 2.5e-7", 500e-9),
+    ("  .TRAN 1n 1u 0 10n uic", "  .TRAN 1n 1u 0 5e-9 uic", 10e-9),
+])
+def test_max_step_halved(line, halved, step):
+    lines = ["* deck", ".control", line, "print x", ".endc"]
+    changed, found, tight = charge.halve_max_step(lines, "run.sp")
+    assert changed == lines[:2] + [halved] + lines[3:]
+    assert (found, tight) == (pytest.approx(step), pytest.approx(step / 2))
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["print x"], "holds 0 tran commands"),
+    (["tran 1n 1u 0 1n", "tran 1n 2u 0 1n"], "holds 2 tran commands"),
+    (["tran 1n 1u"], "gives no maximum step"),
+    (["tran 1n 1u 0 fast"], "maximum step fast is not a positive number"),
+    (["tran 1n 1u 0 -1n"], "maximum step -1n is not a positive number"),
+    (["tran 1n 1u", "+ 0 1n"], "runs on past its line"),
+])
+def test_max_step_missing_or_garbled_fails(lines, message):
+    with pytest.raises(AnalysisError, match=re.escape(message)):
+        charge.halve_max_step(lines, "run.sp")
 
 
 @pytest.mark.parametrize("original, tight", [(1000.0, 1019.9), (1000.0, 980.1),
@@ -270,7 +299,8 @@ def test_configuration_and_command_line(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 3 + 2 + 1
     assert lines[1].startswith("tt_code_1: anodic 2000 pC, net 1000 fC, imbalance 0.05 %")
-    assert lines[3].startswith("tt_code_1: reltol 1e-3 and 1e-4, net 1000 and 1000 fC")
+    assert lines[3].startswith("tt_code_1: reltol 1e-3 and 1e-6, maximum step 5e-7 and "
+                               "2.5e-7 s, net 1000 and 1000 fC")
     assert lines[-1] == f"charge {NAME}: 3 runs agree with their logs, 2 reruns within 20 fC"
 
     # wrong count, a corner with no code-1 run, a misnamed folder

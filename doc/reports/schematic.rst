@@ -251,15 +251,17 @@ noise to 4kT gds times its squared gain integrated over the band, within a
 factor of 2 (section 5 for SKY130). It recomputes every charge run's
 anodic and net charge and imbalance with numpy from charge.raw and holds
 them to the printed figures (1 fC plus 1e-6 of the anodic charge, and
-1e-6 %), and reruns the code-1 round at tt a decade tighter in reltol,
-whose net charge must agree within 20 fC. The code-1 rounds of all five
-corners were rerun once with ``--rerun-corners
-tt,ss_hot,ss_cold,ff_hot,ff_cold``. Run on the
-runs above (``build/venv/bin/python -m mould_stim.analysis charge
-stim_KIT``), the numpy charges agreed with the logs within 1.9 fC, and the
-tighter reruns moved the code-1 net charge by at most 0.33 fC on SKY130
-(tt, -58.42 fC against -58.09 fC) and 0.12 fC on SG13G2 (ss_hot). The
-dnl check agreed on all 200 runs of each kit. The noise check's bottom
+1e-6 %), and reruns the code-1 round at tt with reltol a decade tighter
+and at most 1e-6 (1e-6 from the benches' default of 1e-3) and the maximum
+step halved (250 ns), whose net charge must agree within 20 fC. The
+numpy charges agreed with the logs within 2.8 fC in the CI run of commit
+a6c42a6. On that run's folders the code-1 rounds of all five corners were
+rerun once with ``build/venv/bin/python -m mould_stim.analysis charge
+stim_KIT --runs 10 --rerun-corners tt,ss_hot,ss_cold,ff_hot,ff_cold``,
+and the tighter reruns moved the code-1 net charge by at most 0.38 fC on
+SKY130 (ff_cold, -60.75 fC against -60.37 fC) and 0.28 fC on SG13G2
+(ss_hot, -72.26 fC against -72.55 fC). The dnl check agreed on all 200
+runs of each kit. The noise check's bottom
 switch figures are from the CI run of commit 56423c8 (section 5), because
 these runs predate the test current.
 
@@ -323,9 +325,11 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   stepping, and through the bridge a drop run at 5 mV steps took over 14
   minutes of CPU, so the drop bench steps 50 mV. A charge or stress round
   takes about 60 s to 75 s of one thread on SKY130 and about 120 s on
-  SG13G2 (tt, code 31, an idle machine), and the two stim configurations
-  take 20 to 25 minutes each in CI, above the plan's budget of 20 minutes
-  for the whole run on 8 cores.
+  SG13G2 (tt, code 31, an idle machine). On 8 cores the spec checks of
+  stim_sg13g2 and stim_sky130 took 1718 s and 1182 s in the CI run of
+  commit 56423c8, and 981 s and 634 s in that of a6c42a6. The whole check
+  is budgeted at 45 minutes on 2 cores before layout, which these times
+  do not meet.
 - **Fixed offset of the net charge.** The net charge at code 1 is about
   -60 fC whatever the corner. Most of it comes from the 2 pF holding plates
   on EA and EB. With both plates taken out of a scratch copy of

@@ -68,7 +68,9 @@ def check_charge(root, name, runs, corners):
               f"and {found['imbalance_off_pct']:.2g} of {charge.IMBALANCE:g} %")
     for found in summary["reruns"]:
         print(f"{found['folder'].name}: reltol {charge.compact(found['reltol'])} and "
-              f"{charge.compact(found['tight_reltol'])}, net {found['q_net_fc']:.6g} and "
+              f"{charge.compact(found['tight_reltol'])}, maximum step "
+              f"{charge.compact(found['max_step'])} and "
+              f"{charge.compact(found['tight_max_step'])} s, net {found['q_net_fc']:.6g} and "
               f"{found['tight_q_net_fc']:.6g} fC, apart by {found['difference_fc']:+.3g} fC")
     print(f"charge {name}: {summary['runs']} runs agree with their logs, "
           f"{len(summary['reruns'])} reruns within {charge.AGREEMENT_FC:g} fC")
@@ -100,7 +102,7 @@ def main(argv=None):
         sub.add_argument("--root", default=".", help="project folder holding build/signoff")
         if check == "charge":
             sub.add_argument("--rerun-corners", default=",".join(CORNERS),
-                             help="corners whose code-1 run is rerun a decade tighter")
+                             help="corners whose code-1 run is rerun tighter")
     sub = checks.add_parser("stress", help="post command of the stress bench")
     sub.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                      help="run folder (default: $SIGNOFF_DIR)")

@@ -21,8 +21,9 @@ ABSOLUTE = 1e-15                # C
 RELATIVE = 1e-6                 # of |q_anodic|
 IMBALANCE = 1e-6                # %, absolute
 
-AGREEMENT_FC = 20.0             # fC, net charge at a decade tighter reltol
+AGREEMENT_FC = 20.0             # fC, net charge of the tighter rerun
 DEFAULT_RELTOL = 1e-3           # ngspice's default
+TIGHT_RELTOL = 1e-6             # the rerun's loosest reltol
 TIMEOUT = 1800                  # s, a guard; running into it fails
 
 # ngspice 45 writes the branch as i(vsense), its internal name is vsense#branch
@@ -37,6 +38,7 @@ OPTION = re.compile(r"\s*\.?opt(ion)?s?\s", re.IGNORECASE)
 RELTOL = re.compile(r"\breltol\s*=\s*(\S+)", re.IGNORECASE)
 INCLUDE = re.compile(r"\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
 CONTROL = re.compile(r"\s*\.control\b", re.IGNORECASE)
+TRAN = re.compile(r"\s*\.?tran\b", re.IGNORECASE)
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
                           re.IGNORECASE)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -149,7 +151,7 @@ def check_run(folder):
 
 
 # ============================================================================
-# Solver check, a decade tighter
+# Solver check, tighter
 # ============================================================================
 
 
@@ -262,6 +264,31 @@ def run_reltol(deck, spice):
     return (found[-1] if found else DEFAULT_RELTOL), control
 
 
+def halve_max_step(lines, deck):
+    """The deck's one tran command with its maximum step halved, and both steps.
+
+    ngspice reads 'tran TSTEP TSTOP TSTART TMAX [uic]'; a command without
+    TMAX leaves the step to ngspice, so there is nothing to halve.
+    """
+    found = [i for i, line in enumerate(lines) if TRAN.match(line)]
+    if len(found) != 1:
+        raise AnalysisError(f"{deck} holds {len(found)} tran commands, not one")
+    index = found[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise AnalysisError(f"{deck}: the tran command runs on past its line")
+    words = lines[index].split()
+    if len(words) < 5:
+        raise AnalysisError(f"{deck}: '{lines[index].strip()}' gives no maximum step")
+    step = spice_number(words[4])
+    if step is None or not math.isfinite(step) or step <= 0:
+        raise AnalysisError(f"{deck}: maximum step {words[4]} is not a positive number")
+    words[4] = compact(step / 2)
+    indent = lines[index][:len(lines[index]) - len(lines[index].lstrip())]
+    changed = list(lines)
+    changed[index] = indent + " ".join(words)
+    return changed, step, step / 2
+
+
 def kit_of(name):
     """The kit of a configuration name such as stim_sky130 or stim_sky130.sim.charge."""
     try:
@@ -271,7 +298,7 @@ def kit_of(name):
 
 
 def rerun(root, name, folder, out):
-    """A run again at a decade tighter reltol, in a fresh folder; both net charges."""
+    """A run again at a tighter reltol and half its maximum step; both net charges."""
     root, folder, out = Path(root), Path(folder), Path(out)
     deck = folder / "run.sp"
     if not deck.is_file():
@@ -284,7 +311,9 @@ def rerun(root, name, folder, out):
         raise AnalysisError(f"{out} is the run folder itself")
     original = value(folder / "run.log", "q_net_fc")
     reltol, control = run_reltol(deck, spice)
-    tight = reltol / 10
+    tight = min(reltol / 10, TIGHT_RELTOL)
+    lines, max_step, tight_max_step = halve_max_step(
+        deck.read_text(errors="replace").splitlines(), deck)
 
     # a fresh copy, the tighter setting ahead of .control
     if out.exists():
@@ -297,7 +326,6 @@ def rerun(root, name, folder, out):
     for included in copied:
         (out / included).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(folder / included, out / included)
-    lines = deck.read_text(errors="replace").splitlines()
     lines.insert(control, f".options reltol={compact(tight)}")
     copy = out / "run.sp"
     copy.write_text("\n".join(lines) + "\n")
@@ -318,6 +346,7 @@ def rerun(root, name, folder, out):
         raise AnalysisError(f"{copy}: ngspice exited with {result.returncode}, see {log}")
 
     return {"folder": folder, "out": out, "reltol": reltol, "tight_reltol": tight,
+            "max_step": max_step, "tight_max_step": tight_max_step,
             "q_net_fc": original, "tight_q_net_fc": value(log, "q_net_fc")}
 
 
@@ -325,8 +354,8 @@ def agreement(original_fc, tight_fc):
     """Difference of the two net charges, held to AGREEMENT_FC."""
     difference = tight_fc - original_fc
     if not abs(difference) <= AGREEMENT_FC:
-        raise AnalysisError(f"net charge {original_fc:.6g} fC, {tight_fc:.6g} fC at a decade "
-                            f"tighter reltol, apart by more than {AGREEMENT_FC:g} fC")
+        raise AnalysisError(f"net charge {original_fc:.6g} fC, {tight_fc:.6g} fC in the "
+                            f"tighter rerun, apart by more than {AGREEMENT_FC:g} fC")
     return difference
 
 

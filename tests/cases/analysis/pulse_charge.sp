@@ -9,7 +9,7 @@ VRET eb 0 0
 
 .control
 set num_threads=1
-tran 0.5u 600u
+tran 0.5u 600u 0 0.5u
 
 * windows, and the charge bench's measurements
 let t_split = 300e-6

@@ -27,14 +27,15 @@ d_cosim from build/rtl/bridge_ctrl.vvp (`make rtl`). `make check` ends with
 are recomputed with numpy from the raw file of each of the 200 dnl runs per
 kit and held to report.json, every noise contribution of the noise bench
 must be finite and not negative and the bottom switch's noise must lie
-within a factor of 2 of 4kT gds, and every round's charge is recomputed
-with numpy and the code-1 rounds rerun a decade tighter. A failure that
-mould_stim/analysis/misses.toml lists is printed as a listed miss, and that
-miss must occur. CI runs `bash .ci/run`, which calls `make check` and prints
-signoff/pending and the run time of each configuration. On 8 cores each stim
-configuration takes about 20 to 25 minutes, most of it in the 200 dnl runs
-and the 25 transient rounds per kit, and .ci/run bounds `make check` at 58
-minutes.
+within a factor of 2 of 4kT gds, and every round's charge is recomputed with
+numpy and the code-1 rounds rerun at reltol 1e-6 and half the maximum step.
+A failure that mould_stim/analysis/misses.toml lists is printed as a listed
+miss, and that miss must occur. CI runs `bash .ci/run`, which calls
+`make check` and prints signoff/pending and the run time of each
+configuration. In the CI run of commit a6c42a6 on 8 cores, stim_sg13g2 took
+981 s and stim_sky130 634 s, most of it in the 200 dnl runs and the 25
+transient rounds per kit, and the whole run 1737 s. .ci/run bounds
+`make check` at 58 minutes.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
