@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := build/rtl
 FORMAL  := build/formal
 
-.PHONY: all layouts netlists cells tables sizes rtl rtl-test proofs check test signoff analysis clean
+.PHONY: all layouts netlists cells tables sizes rtl rtl-test proofs check test kit-lvs signoff analysis clean
 
 all: layouts netlists
 
@@ -25,11 +25,13 @@ layouts: $(READY)
 	    $(PYTHON) -m mould_stim.build $$kit --gds build/$$kit/gds || exit 1; \
 	done
 
-# the committed copies under cells/ are compared with these by signoff (rebuilt)
+# the committed copies under cells/ are compared with these by signoff (rebuilt);
+# the CDL views are read by the SG13G2 kit's own LVS deck
 netlists: $(READY)
 	@for kit in $(KITS); do \
 	    $(PYTHON) -m mould_stim.build $$kit --spice build/$$kit/spice || exit 1; \
 	done
+	@$(PYTHON) -m mould_stim.build sg13g2 --cdl build/sg13g2/cdl
 
 cells: $(READY)
 	@for kit in $(KITS); do \
@@ -83,8 +85,15 @@ proofs:
 test: $(READY)
 	$(PYTHON) -m pytest -q tests
 
+# the SG13G2 kit's KLayout LVS deck on every SG13G2 cell with a layout, beside
+# signoff's Magic and netgen; one run folder a cell, spread over the cores
+kit-lvs: all
+	@$(PYTHON) -m mould_stim.kitlvs $(filter %sg13g2.toml,$(CONFIGS)) \
+	    --cdl build/sg13g2/cdl --work build/kit_lvs --jobs $$(nproc) | tee build/kit_lvs.txt; \
+	test "$$(tail -n 1 build/kit_lvs.txt | cut -d: -f1)" = "KIT LVS PASS"
+
 # every configuration runs; the target fails if any ends in SIGNOFF FAIL or ERROR
-signoff: all rtl
+signoff: all rtl kit-lvs
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -284,5 +284,6 @@ library's channel router. The sweep holds nfet_lv at 2.0/4.0, 0.8/4.0, the
 minimum size, 1.0/0.5, 4.0/1.0 in four fingers and 3.0/0.5 in three, and
 pfet_lv at 0.84 um by the minimum length and 2.0/1.0 in two fingers. Every
 cell passes drc, lvs and pex in ``signoff run signoff/prims_sky130.toml`` and
-``signoff run signoff/prims_sg13g2.toml``. The 0.8/4.0 nfet is the weak copy
-of the SKY130 unit.
+``signoff run signoff/prims_sg13g2.toml``, and every SG13G2 cell also
+matches in the kit's KLayout LVS deck (``make kit-lvs``). The 0.8/4.0 nfet
+is the weak copy of the SKY130 unit.

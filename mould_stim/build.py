@@ -50,6 +50,7 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("--gds", help="folder for the layouts")
     parser.add_argument("--spice", help="folder for the schematic netlists")
+    parser.add_argument("--cdl", help="folder for the CDL views of the kit's LVS deck")
     args = parser.parse_args(argv)
     try:
         kit = kits.get(args.kit)
@@ -61,6 +62,9 @@ def main(argv=None):
             print(f"wrote {path}")
     if args.spice:
         for path in netlist.write(kit, args.spice, sweep.parts(kit)):
+            print(f"wrote {path}")
+    if args.cdl:
+        for path in netlist.write_cdl(kit, args.cdl, sweep.parts(kit)):
             print(f"wrote {path}")
     return 0
 

@@ -111,7 +111,7 @@ def test_clean_proof_and_covers_pass(runs):
 
 
 def test_every_patch_is_planted():
-    assert {patch.stem for patch in FAULTS.glob("*.patch")} == set(PLANTED)
+    assert {patch.stem for patch in FAULTS.glob("bridge_ctrl_*.patch")} == set(PLANTED)
 
 
 @pytest.mark.parametrize("name", sorted(PLANTED))

@@ -82,7 +82,9 @@ devices whose ratio the bench measures.
 The figures below come from ``signoff run signoff/stim_sky130.toml -v`` and
 ``signoff run signoff/stim_sg13g2.toml -v`` on the extracted netlists, with
 build/signoff/NAME/spec/values.csv for the value at each corner. Both cells
-pass drc, lvs and pex on both kits in the same runs.
+pass drc, lvs and pex on both kits in the same runs. On SG13G2 both also
+match in the kit's KLayout LVS deck (``make kit-lvs``), which reads the CDL
+view in build/sg13g2/cdl.
 
 The worst values are listed in the following table.
 

@@ -17,9 +17,11 @@ set-up and test:
 
 `make` creates a Python venv in build/venv (it sees the machine's klayout
 and numpy and adds pytest), then writes every layout of both kits to
-build/KIT/gds and every schematic netlist to build/KIT/spice. `make check`
+build/KIT/gds and every schematic netlist to build/KIT/spice, with a CDL
+view of each SG13G2 netlist in build/sg13g2/cdl. `make check`
 runs the tests, the bridge controller's Icarus testbench (`make rtl-test`)
-and its SymbiYosys proofs (`make proofs`), then `signoff run` on every
+and its SymbiYosys proofs (`make proofs`), then the SG13G2 kit's KLayout
+LVS deck on every SG13G2 cell (`make kit-lvs`), then `signoff run` on every
 configuration in signoff/, and fails if any run ends in SIGNOFF FAIL or
 SIGNOFF ERROR. The transient benches load the controller through ngspice's
 d_cosim from build/rtl/bridge_ctrl.vvp (`make rtl`). `make check` ends with
@@ -74,7 +76,18 @@ The sign-off route per kit is given in the following table.
 | Kit | DRC | Extraction | LVS |
 |---|---|---|---|
 | SKY130 | the kit's KLayout deck (sky130A_mr.drc) and Magic's full rules | Magic | netgen |
-| SG13G2 | the kit's KLayout deck, main and extra rules | Magic | netgen, where the kit's KLayout LVS deck was asked for |
+| SG13G2 | the kit's KLayout deck, main and extra rules | Magic | netgen inside `signoff`, and the kit's KLayout LVS deck by `make kit-lvs` |
+
+`signoff` matches SG13G2 layouts by Magic and netgen only, while the
+specification names the kit's KLayout LVS deck for that kit. `make kit-lvs`
+therefore runs the deck (run_lvs.py under
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs) on every SG13G2 cell with a
+layout in the stim and prims configurations, one run folder a cell under
+build/kit_lvs. The deck is given the CDL view, because it reads the kit's
+transistors and MiM plates as M and C elements, not as X lines. The target
+prints one line per cell with the deck's verdict and run time, and fails
+unless every cell ends in the deck's match verdict with no error. The item
+stays open in signoff/pending as a tool row.
 
 ## 3 Repository
 
