@@ -2,7 +2,9 @@
 # route.py    channel routing on the two routing metals
 # ----------------------------------------------------------------------------
 
-from .geometry import Painter
+import klayout.db as db
+
+from .geometry import Painter, um
 
 
 class RouteError(RuntimeError):
@@ -36,61 +38,118 @@ class Stack:
         self.min_track = max(1.0, rule(f"{self.track}.area") / self.track_width)
 
 
-def channel(layout, cell, kit, pins, side, edge, order=None, reach=None):
-    """Route each net of pins onto its own horizontal track beside a row.
+class Router:
+    """Channels and joins of one cell; keeps every stub it draws, with its net."""
 
-    pins maps a net to a list of devices.Access points, in the cell's
-    coordinates. Tracks lie below the row (side "below") or above it
-    ("above"), the first one a track space away from edge (um). Each pin gets
-    a vertical stub on the first routing metal, with a cut from the device
-    metal where the pin lies on it, and a cut onto its track.
-    reach maps a net to x positions (um) its track must also cover.
-    Returns the track box of each net, in database units.
-    """
-    if side not in ("below", "above"):
-        raise RouteError(f"unknown channel side '{side}'")
-    stack = Stack(kit)
-    paint = Painter(layout, cell, kit)
-    direction = -1 if side == "below" else 1
-    nets = list(order) if order else list(pins)
-    missing = set(pins) - set(nets)
-    if missing:
-        raise RouteError(f"nets without a track: {sorted(missing)}")
+    def __init__(self, layout, cell, kit):
+        self.kit = kit
+        self.stack = Stack(kit)
+        self.paint = Painter(layout, cell, kit)
+        self.stubs = []
 
-    # stubs and their spacing
-    stubs = []
-    for net in nets:
-        for point in pins.get(net, []):
-            if point.metal not in (stack.device, stack.stub):
-                raise RouteError(f"pin of {net} on {point.metal}, not on "
-                                 f"{stack.device} or {stack.stub}")
-            stubs.append((stub_x(stack, point), net, point))
-    stubs.sort(key=lambda item: item[0])
-    for (x1, net1, _), (x2, net2, _) in zip(stubs, stubs[1:]):
-        gap = x2 - x1 - stack.stub_width
-        if net1 != net2 and gap < stack.stub_space - 1e-9:
-            raise RouteError(f"stubs of {net1} and {net2} at {x1} and {x2} um "
-                             f"are closer than {stack.stub_width + stack.stub_space} um")
-        if net1 == net2 and 1e-9 < gap < stack.stub_space - 1e-9:
-            raise RouteError(f"stubs of {net1} at {x1} and {x2} um leave a notch")
+    def channel(self, pins, side, edge, order=None, reach=None):
+        """Route each net of pins onto its own horizontal track beside a row.
 
-    tracks = {}
-    for index, net in enumerate(nets):
-        near = edge + direction * (stack.track_space + index * stack.pitch)
-        far = near + direction * stack.track_width
-        y1, y2 = sorted((near, far))
-        xs = [x for x, name, _ in stubs if name == net]
-        if not xs:
-            raise RouteError(f"net {net} has no pin")
-        xs += list((reach or {}).get(net, []))
-        left = min(xs) - stack.track_end
-        right = max(max(xs) + stack.track_end, left + stack.min_track)
-        tracks[net] = paint.box(stack.track, left, y1, right, y2)
+        pins maps a net to a list of devices.Access points, in the cell's
+        coordinates. Tracks lie below the row (side "below") or above it
+        ("above"), the first one a track space away from edge (um). Each pin
+        gets a vertical stub on the first routing metal, with a cut from the
+        device metal where the pin lies on it, and a cut onto its track.
+        reach maps a net to x positions (um) its track must also cover.
+        Nothing is drawn if a stub would meet a stub of another net.
+        Returns the track box of each net, in database units.
+        """
+        if side not in ("below", "above"):
+            raise RouteError(f"unknown channel side '{side}'")
+        stack = self.stack
+        direction = -1 if side == "below" else 1
+        nets = list(order) if order else list(pins)
+        missing = set(pins) - set(nets)
+        if missing:
+            raise RouteError(f"nets without a track: {sorted(missing)}")
 
-        for x, name, point in stubs:
-            if name == net:
-                _stub(paint, stack, point, x, (y1 + y2) / 2, direction)
-    return tracks
+        # stub centres
+        centres = []
+        for net in nets:
+            for point in pins.get(net, []):
+                if point.metal not in (stack.device, stack.stub):
+                    raise RouteError(f"pin of {net} on {point.metal}, not on "
+                                     f"{stack.device} or {stack.stub}")
+                centres.append((net, stub_x(stack, point), point))
+
+        # tracks and the shapes of their stubs
+        planned = []
+        for index, net in enumerate(nets):
+            near = edge + direction * (stack.track_space + index * stack.pitch)
+            far = near + direction * stack.track_width
+            y1, y2 = sorted((near, far))
+            xs = [x for name, x, _ in centres if name == net]
+            if not xs:
+                raise RouteError(f"net {net} has no pin")
+            xs += list((reach or {}).get(net, []))
+            left = min(xs) - stack.track_end
+            right = max(max(xs) + stack.track_end, left + stack.min_track)
+            shapes = []
+            for name, x, point in centres:
+                if name == net:
+                    shapes += _stub(stack, point, x, (y1 + y2) / 2, direction)
+            planned.append((net, (left, y1, right, y2), shapes))
+
+        self._claim([(net, box) for net, _, shapes in planned
+                     for metal, box in shapes if metal == stack.stub])
+        tracks = {}
+        for net, track, shapes in planned:
+            tracks[net] = self.paint.box(stack.track, *track)
+            for metal, box in shapes:
+                self.paint.box(metal, *box)
+        return tracks
+
+    def join(self, net, box_a, box_b, x):
+        """A vertical stub at x (um) joining two tracks of net."""
+        stack = self.stack
+        dbu = self.kit.dbu
+        centres = sorted(((box_a.top + box_a.bottom) / 2 * dbu,
+                          (box_b.top + box_b.bottom) / 2 * dbu))
+        enc = self.kit.rule(f"{stack.upper}.enc_below_end")
+        half = stack.stub_width / 2
+        stub = (x - half, centres[0] - stack.upper_size / 2 - enc,
+                x + half, centres[1] + stack.upper_size / 2 + enc)
+        self._claim([(net, stub)])
+        self.paint.box(stack.stub, *stub)
+        for centre in centres:
+            via_x = self.kit.snap(x - stack.upper_size / 2)
+            via_y = self.kit.snap(centre - stack.upper_size / 2)
+            self.paint.box(stack.upper, via_x, via_y,
+                           via_x + stack.upper_size, via_y + stack.upper_size)
+
+    def _claim(self, stubs):
+        """Refuse stubs that meet another net's or leave a notch, then keep them.
+
+        stubs is a list of (net, box in um). Spacing is checked as a square:
+        a gap at or past the space in x or in y clears a pair.
+        """
+        to = self.kit.to_dbu
+        space = to(self.stack.stub_space)
+        new = []
+        for net, (x1, y1, x2, y2) in stubs:
+            new.append((net, db.Box(to(min(x1, x2)), to(min(y1, y2)),
+                                    to(max(x1, x2)), to(max(y1, y2)))))
+        for index, (net, box) in enumerate(new):
+            for other, drawn in self.stubs + new[:index]:
+                gap_x = max(drawn.left - box.right, box.left - drawn.right)
+                gap_y = max(drawn.bottom - box.top, box.bottom - drawn.top)
+                if gap_x >= space or gap_y >= space:
+                    continue
+                where = (f"{other} at {um(drawn, self.kit)} and "
+                         f"{net} at {um(box, self.kit)} um")
+                if other != net:
+                    raise RouteError(f"stubs of {where} are closer than "
+                                     f"{self.stack.stub_space} um")
+                # one piece: overlapping, or sharing an edge
+                if max(gap_x, gap_y) <= 0 and min(gap_x, gap_y) < 0:
+                    continue
+                raise RouteError(f"stubs of {where} leave a notch")
+        self.stubs += new
 
 
 def stub_x(stack, point):
@@ -109,12 +168,14 @@ def stub_x(stack, point):
     raise RouteError(f"unknown pin alignment '{point.align}'")
 
 
-def _stub(paint, stack, point, x, track_y, direction):
+def _stub(stack, point, x, track_y, direction):
+    """Shapes of one stub, in drawing order, as (layer, box in um)."""
     kit = stack.kit
     dbu = kit.dbu
     box = point.box
     half = stack.stub_width / 2
     size = stack.lower_size
+    shapes = []
 
     # cut from the device metal at the pin's end nearest the channel
     if point.metal == stack.device:
@@ -131,10 +192,10 @@ def _stub(paint, stack, point, x, track_y, direction):
             pad_y = box.top * dbu - pad_height if direction < 0 else box.bottom * dbu
         pad_x = kit.snap(x - pad_width / 2)
         pad_y = kit.snap(pad_y)
-        paint.box(stack.device, pad_x, pad_y, pad_x + pad_width, pad_y + pad_height)
+        shapes.append((stack.device, (pad_x, pad_y, pad_x + pad_width, pad_y + pad_height)))
         cut_x = kit.snap(x - size / 2)
         cut_y = kit.snap(pad_y + (pad_height - size) / 2)
-        paint.box(stack.lower, cut_x, cut_y, cut_x + size, cut_y + size)
+        shapes.append((stack.lower, (cut_x, cut_y, cut_x + size, cut_y + size)))
         enc = kit.rule(f"{stack.lower}.enc_above_end")
         start = cut_y + size + enc if direction < 0 else cut_y - enc
     else:
@@ -143,23 +204,9 @@ def _stub(paint, stack, point, x, track_y, direction):
     # stub to the track, with the cut onto it
     enc = kit.rule(f"{stack.upper}.enc_below_end")
     reach = track_y + direction * (stack.upper_size / 2 + enc)
-    paint.box(stack.stub, x - half, start, x + half, reach)
+    shapes.append((stack.stub, (x - half, start, x + half, reach)))
     via_x = kit.snap(x - stack.upper_size / 2)
     via_y = kit.snap(track_y - stack.upper_size / 2)
-    paint.box(stack.upper, via_x, via_y, via_x + stack.upper_size, via_y + stack.upper_size)
-
-
-def join(layout, cell, kit, box_a, box_b, x):
-    """A vertical stub at x (um) joining two tracks of one net."""
-    stack = Stack(kit)
-    paint = Painter(layout, cell, kit)
-    dbu = kit.dbu
-    centres = sorted(((box_a.top + box_a.bottom) / 2 * dbu, (box_b.top + box_b.bottom) / 2 * dbu))
-    enc = kit.rule(f"{stack.upper}.enc_below_end")
-    half = stack.stub_width / 2
-    paint.box(stack.stub, x - half, centres[0] - stack.upper_size / 2 - enc,
-              x + half, centres[1] + stack.upper_size / 2 + enc)
-    for centre in centres:
-        via_x = kit.snap(x - stack.upper_size / 2)
-        via_y = kit.snap(centre - stack.upper_size / 2)
-        paint.box(stack.upper, via_x, via_y, via_x + stack.upper_size, via_y + stack.upper_size)
+    shapes.append((stack.upper, (via_x, via_y, via_x + stack.upper_size,
+                                 via_y + stack.upper_size)))
+    return shapes

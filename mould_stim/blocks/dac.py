@@ -2,8 +2,8 @@
 # blocks/dac.py    DAC unit source and bias diode cells
 # ----------------------------------------------------------------------------
 
-from .. import route
 from ..geometry import Painter
+from ..route import Router
 from . import Row
 
 PORTS = {
@@ -35,9 +35,10 @@ def dac_unit(layout, kit, parts):
     }
     join_x = row.right() + 1.0
     reach = {"TB": [join_x]}
-    lower = route.channel(layout, cell, kit, below, "below", row.bottom(), reach=reach)
-    upper = route.channel(layout, cell, kit, above, "above", row.top(), reach=reach)
-    route.join(layout, cell, kit, lower["TB"], upper["TB"], join_x)
+    router = Router(layout, cell, kit)
+    lower = router.channel(below, "below", row.bottom(), reach=reach)
+    upper = router.channel(above, "above", row.top(), reach=reach)
+    router.join("TB", lower["TB"], upper["TB"], join_x)
 
     label_ports(layout, cell, kit, {**lower, **upper}, PORTS["dac_unit"])
     return cell
@@ -58,8 +59,9 @@ def dac_bias(layout, kit, parts):
         "VB":   diode.g,
         "VDDL": replica.g,
     }
-    lower = route.channel(layout, cell, kit, below, "below", row.bottom())
-    upper = route.channel(layout, cell, kit, above, "above", row.top())
+    router = Router(layout, cell, kit)
+    lower = router.channel(below, "below", row.bottom())
+    upper = router.channel(above, "above", row.top())
 
     label_ports(layout, cell, kit, {**lower, **upper}, PORTS["dac_bias"])
     return cell

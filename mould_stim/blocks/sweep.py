@@ -2,7 +2,8 @@
 # blocks/sweep.py    device sweep cells of the primitive library
 # ----------------------------------------------------------------------------
 
-from .. import route, sizes
+from .. import sizes
+from ..route import Router
 from . import Row
 from .dac import label_ports
 
@@ -29,7 +30,8 @@ def device_cell(layout, kit, name, role, size):
     row = Row(layout, cell, kit)
     device = row.add(role, size)
     below = {"B": device.b, "S": device.s, "D": device.d}
-    lower = route.channel(layout, cell, kit, below, "below", row.bottom())
-    upper = route.channel(layout, cell, kit, {"G": device.g}, "above", row.top())
+    router = Router(layout, cell, kit)
+    lower = router.channel(below, "below", row.bottom())
+    upper = router.channel({"G": device.g}, "above", row.top())
     label_ports(layout, cell, kit, {**lower, **upper}, PORTS)
     return cell
