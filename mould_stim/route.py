@@ -108,6 +108,12 @@ class Router:
         """A vertical stub at x (um) joining two tracks of net."""
         stack = self.stack
         dbu = self.kit.dbu
+        for box in (box_a, box_b):
+            inside = (box.left * dbu - 1e-9 <= x - stack.track_end and
+                      x + stack.track_end <= box.right * dbu + 1e-9)
+            if not inside:
+                raise RouteError(f"join of {net} at {x} um lies off the track "
+                                 f"{um(box, self.kit)} um")
         centres = sorted(((box_a.top + box_a.bottom) / 2 * dbu,
                           (box_b.top + box_b.bottom) / 2 * dbu))
         enc = self.kit.rule(f"{stack.upper}.enc_below_end")

@@ -194,6 +194,23 @@ def test_join_over_its_own_stubs_passes(sky):
     assert count(layout, cell, kit, "via") == 4
 
 
+def test_join_off_either_track_fails(sky):
+    kit, layout, cell = sky
+    stack = route.Stack(kit)
+    router = route.Router(layout, cell, kit)
+    lower = router.channel({"A": [pin(kit, 0.0)]}, "below", 0.0, reach={"A": [2.0]})
+    upper = router.channel({"A": [pin(kit, 0.0)]}, "above", 1.0)
+    right = upper["A"].right * kit.dbu
+    with pytest.raises(route.RouteError, match="off the track"):
+        router.join("A", lower["A"], upper["A"], right - stack.track_end + 0.005)
+    with pytest.raises(route.RouteError, match="off the track"):
+        router.join("A", upper["A"], lower["A"], right - stack.track_end + 0.005)
+    left = upper["A"].left * kit.dbu
+    with pytest.raises(route.RouteError, match="off the track"):
+        router.join("A", lower["A"], upper["A"], left + stack.track_end - 0.005)
+    router.join("A", lower["A"], upper["A"], right - stack.track_end)
+
+
 def test_same_net_stubs_meeting_at_a_corner_fail(sky):
     kit, layout, cell = sky
     to = kit.to_dbu
