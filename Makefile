@@ -9,8 +9,18 @@ KITS    := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := build/rtl
 FORMAL  := build/formal
+TIMES   := build/time
 
-.PHONY: all layouts netlists cells tables sizes rtl rtl-test proofs check test kit-lvs signoff analysis clean
+# a timed recipe runs in one shell between START and STOP, which writes
+# "ITEM SECONDS STATUS" to its time file and then exits with the item's status
+START = start=$$(date +%s.%N)
+STOP  = status=$$?; mkdir -p $(TIMES); \
+	awk -v start=$$start -v end=$$(date +%s.%N) -v item=$@ -v status=$$status \
+	    'BEGIN { printf "%s %.3f %d\n", item, end - start, status }' > $(TIMES)/$@.txt; \
+	exit $$status
+
+.PHONY: all layouts netlists cells tables sizes rtl rtl-test proofs check test kit-lvs signoff analysis \
+        core-time clean
 
 all: layouts netlists
 
@@ -61,36 +71,45 @@ $(RTL)/bridge_ctrl.vvp: rtl/bridge_ctrl.v
 
 # the testbench's last line is its verdict
 rtl-test:
-	@mkdir -p $(RTL)
-	iverilog -g2005 -o $(RTL)/bridge_ctrl_tb.vvp rtl/bridge_ctrl.v tb/bridge_ctrl_tb.v
-	@vvp -n $(RTL)/bridge_ctrl_tb.vvp | tee $(RTL)/bridge_ctrl_tb.txt; \
-	test "$$(tail -n 1 $(RTL)/bridge_ctrl_tb.txt)" = "TB PASS"
+	@$(START); ( \
+	    mkdir -p $(RTL); \
+	    iverilog -g2005 -o $(RTL)/bridge_ctrl_tb.vvp rtl/bridge_ctrl.v tb/bridge_ctrl_tb.v \
+	        || exit 1; \
+	    vvp -n $(RTL)/bridge_ctrl_tb.vvp | tee $(RTL)/bridge_ctrl_tb.txt; \
+	    test "$$(tail -n 1 $(RTL)/bridge_ctrl_tb.txt)" = "TB PASS" \
+	); $(STOP)
 
 # every task of the proof file must end in PASS, so a time-out, UNKNOWN or
 # a missing status fails; sby takes its file paths from the project root
 proofs:
-	@rm -rf $(FORMAL)/bridge_ctrl_*; mkdir -p $(FORMAL)
-	@tasks=$$(sby --dumptasks tb/bridge_ctrl.sby); \
-	sby -f --prefix $(FORMAL)/bridge_ctrl tb/bridge_ctrl.sby > $(FORMAL)/bridge_ctrl.txt 2>&1; \
-	rc=$$?; failed=""; \
-	for task in $$tasks; do \
-	    set -- $$(cat $(FORMAL)/bridge_ctrl_$$task/status 2>/dev/null); \
-	    echo "$$task: $${1:-no status} ($${3:-?} s)"; \
-	    [ "$$1" = PASS ] || failed="$$failed $$task"; \
-	done; \
-	if [ -z "$$tasks" ] || [ $$rc -ne 0 ] || [ -n "$$failed" ]; then \
-	    echo "proofs failed:$${failed:- sby exit $$rc}"; exit 1; \
-	fi
+	@$(START); ( \
+	    rm -rf $(FORMAL)/bridge_ctrl_*; mkdir -p $(FORMAL); \
+	    tasks=$$(sby --dumptasks tb/bridge_ctrl.sby); \
+	    sby -f --prefix $(FORMAL)/bridge_ctrl tb/bridge_ctrl.sby > $(FORMAL)/bridge_ctrl.txt 2>&1; \
+	    rc=$$?; failed=""; \
+	    for task in $$tasks; do \
+	        set -- $$(cat $(FORMAL)/bridge_ctrl_$$task/status 2>/dev/null); \
+	        echo "$$task: $${1:-no status} ($${3:-?} s)"; \
+	        [ "$$1" = PASS ] || failed="$$failed $$task"; \
+	    done; \
+	    if [ -z "$$tasks" ] || [ $$rc -ne 0 ] || [ -n "$$failed" ]; then \
+	        echo "proofs failed:$${failed:- sby exit $$rc}"; exit 1; \
+	    fi \
+	); $(STOP)
 
 test: $(READY)
-	$(PYTHON) -m pytest -q tests
+	@$(START); ( \
+	    $(PYTHON) -m pytest -q tests \
+	); $(STOP)
 
 # the SG13G2 kit's KLayout LVS deck on every SG13G2 cell with a layout, beside
 # signoff's Magic and netgen; one run folder a cell, spread over the cores
 kit-lvs: all
-	@$(PYTHON) -m mould_stim.kitlvs $(filter %sg13g2.toml,$(CONFIGS)) \
-	    --cdl build/sg13g2/cdl --work build/kit_lvs --jobs $$(nproc) | tee build/kit_lvs.txt; \
-	test "$$(tail -n 1 build/kit_lvs.txt | cut -d: -f1)" = "KIT LVS PASS"
+	@$(START); ( \
+	    $(PYTHON) -m mould_stim.kitlvs $(filter %sg13g2.toml,$(CONFIGS)) \
+	        --cdl build/sg13g2/cdl --work build/kit_lvs --jobs $$(nproc) | tee build/kit_lvs.txt; \
+	    test "$$(tail -n 1 build/kit_lvs.txt | cut -d: -f1)" = "KIT LVS PASS" \
+	); $(STOP)
 
 # every configuration runs; the target fails if any ends in SIGNOFF FAIL or ERROR
 signoff: all rtl kit-lvs
@@ -114,26 +133,35 @@ signoff: all rtl kit-lvs
 # code-1 round at tt rerun at reltol 1e-6 and half the maximum step, both
 # kits at once
 analysis: $(READY)
-	@for kit in $(KITS); do \
-	    $(PYTHON) -m mould_stim.analysis dnl stim_$$kit --runs 200 > build/stim_$$kit.dnl.txt \
-	        || exit 1; \
-	    tail -n 1 build/stim_$$kit.dnl.txt; \
-	    $(PYTHON) -m mould_stim.analysis noise stim_$$kit --runs 5 || exit 1; \
-	done
-	@pids=""; \
-	for kit in $(KITS); do \
-	    $(PYTHON) -m mould_stim.analysis charge stim_$$kit --runs 10 --rerun-corners tt \
-	        > build/stim_$$kit.charge.txt 2>&1 & pids="$$pids $$!"; \
-	done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
-	cat build/stim_*.charge.txt; exit $$failed
+	@$(START); ( \
+	    for kit in $(KITS); do \
+	        $(PYTHON) -m mould_stim.analysis dnl stim_$$kit --runs 200 > build/stim_$$kit.dnl.txt \
+	            || exit 1; \
+	        tail -n 1 build/stim_$$kit.dnl.txt; \
+	        $(PYTHON) -m mould_stim.analysis noise stim_$$kit --runs 5 || exit 1; \
+	    done; \
+	    pids=""; \
+	    for kit in $(KITS); do \
+	        $(PYTHON) -m mould_stim.analysis charge stim_$$kit --runs 10 --rerun-corners tt \
+	            > build/stim_$$kit.charge.txt 2>&1 & pids="$$pids $$!"; \
+	    done; \
+	    failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	    cat build/stim_*.charge.txt; exit $$failed \
+	); $(STOP)
 
 # tests, the controller's testbench and proofs beside sign-off on a fresh
 # build, which keeps the cores busy while the tests take one; then the own
-# cross-checks
+# cross-checks. The time files of an earlier run are cleared first, so an item
+# that never ran leaves its time missing instead of stale.
 check:
+	rm -rf $(TIMES)
 	$(MAKE) -j4 test rtl-test proofs signoff
 	$(MAKE) analysis
+
+# core seconds of every sign-off run and the wall time of the timed items; the
+# reader needs only the standard library, so it runs without the venv
+core-time:
+	@python3 -m mould_stim.coretime --out build/core_time.txt
 
 clean:
 	rm -rf build
