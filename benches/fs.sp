@@ -17,6 +17,8 @@ XDUT vddl vddh 0 iref t t t t t t t t t t t t t t t t t t t t t t t t t t t t t 
 VSENSE ea ers 0
 RS ers eb 4.7k
 
+* start of the operating point
+.include nodeset_code31.inc
 .control
 op
 let iout_ua = 1e6 * i(vsense)

@@ -24,6 +24,8 @@ HSENSE sense 0 VSENSE 1
 * band, and the voltage it raises give NB's hand thermal noise
 INBT eb 0 dc 0 ac 0
 
+* start of the operating point
+.include nodeset_code31.inc
 .control
 set numdgt = 12
 set sqrnoise

@@ -37,7 +37,7 @@ def write_raw(path, columns):
     path.write_bytes(("\n".join(header) + "\n").encode() + values.astype("<f8").tobytes())
 
 
-def make_run(folder, currents, codes=tuple(range(32)), shift=None, skip=None):
+def make_run(folder, currents, codes=tuple(range(32)), shift=None, skip=None, settle=1e-5):
     folder.mkdir(parents=True)
     write_raw(folder / "dnl.raw", {"v(v-sweep)": codes, "v(code)": codes,
                                    "i(iout)": [currents[code] for code in codes]})
@@ -45,6 +45,8 @@ def make_run(folder, currents, codes=tuple(range(32)), shift=None, skip=None):
     shift = shift or {}
     lines = [f"{name} = {found[name] + shift.get(name, 0.0):.17g}" for name in NAMES
              if name != skip]
+    if skip != "settle_lsb":
+        lines.append(f"settle_lsb = {settle:.17g}")
     (folder / "run.log").write_text("No. of Data Rows : 32\n" + "\n".join(lines) + "\n")
     return found
 
@@ -150,6 +152,26 @@ def test_code_under_both_names_fails(tmp_path):
     write_raw(folder / "dnl.raw", {"code": codes, "v(code)": codes, "iout": ramp()})
     with pytest.raises(AnalysisError, match="holds code and v\\(code\\)"):
         linearity.run(folder)
+
+
+@pytest.mark.parametrize("settle", [0.0, 0.9e-3])
+def test_settled_codes_pass(tmp_path, settle):
+    make_run(tmp_path / "run", ramp(), settle=settle)
+    assert linearity.run(tmp_path / "run")["settle_lsb"] == settle
+
+
+@pytest.mark.parametrize("settle", [1.1e-3, -1e-9])
+def test_code_still_moving_fails(tmp_path, settle):
+    make_run(tmp_path / "run", ramp(), settle=settle)
+    with pytest.raises(AnalysisError, match="settle_lsb"):
+        linearity.run(tmp_path / "run")
+
+
+def test_missing_settle_print_fails(tmp_path):
+    make_run(tmp_path / "run", ramp(), skip="settle_lsb")
+    with pytest.raises(AnalysisError, match="prints no settle_lsb"):
+        linearity.run(tmp_path / "run")
+    assert linearity.read(tmp_path / "run")["dnl_max_lsb"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_missing_print_log_or_raw_fails(tmp_path):
@@ -273,7 +295,98 @@ def test_command_line(tmp_path, capsys):
     assert main(["dnl", "stim_test", "--runs", "2", "--root", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 3
+    assert lines[0].endswith("settled within 1e-05 LSB")
     assert lines[-1] == ("dnl stim_test: 2 runs agree with report.json: "
                          "dnl 0.3 / -0.4 LSB, inl 0.287 / -0.2 LSB")
     assert main(["dnl", "stim_test", "--root", str(tmp_path)]) == 1
     assert capsys.readouterr().err.startswith("error: ")
+
+
+# ============================================================================
+# Figures recorded before a change of the bench
+# ============================================================================
+
+
+def make_record(tmp_path, runs):
+    spec = tmp_path / "record"
+    for folder, currents in runs.items():
+        make_run(spec / folder, currents)
+    path = tmp_path / "record.csv"
+    path.write_text("# made by the test\n" + "\n".join(linearity.table(spec, len(runs))) + "\n")
+    return path
+
+
+def checked_runs(tmp_path, runs):
+    spec = tmp_path / "now"
+    for folder, currents in runs.items():
+        make_run(spec / folder, currents)
+    return [(folder, linearity.run(folder)) for folder in linearity.sample_folders(spec, len(runs))]
+
+
+def test_record_of_the_same_runs_agrees(tmp_path):
+    runs = {"tt_sample_1": FIRST, "ss_hot_sample_2": SECOND}
+    record = linearity.recorded(make_record(tmp_path, runs))
+    assert record["tt_sample_1"]["dnl_max_lsb"] == pytest.approx(0.3)
+    assert linearity.against(checked_runs(tmp_path, runs), record)[0] < 1e-8
+
+
+@pytest.mark.parametrize("raised", [0.0099, 0.0101])
+def test_change_at_the_limit(tmp_path, raised):
+    record = linearity.recorded(make_record(tmp_path, {"tt_sample_1": FIRST}))
+    checked = checked_runs(tmp_path, {"tt_sample_1": ramp((10, 0.3 + raised))})
+    if raised < linearity.BEFORE:
+        change, folder, name = linearity.against(checked, record)
+        assert folder == "tt_sample_1" and name in ("dnl_max_lsb", "dnl_min_lsb")
+        assert change == pytest.approx(raised, abs=1e-4)
+    else:
+        with pytest.raises(AnalysisError, match="from the recorded"):
+            linearity.against(checked, record)
+
+
+@pytest.mark.parametrize("order", [(0.004, 0.002), (0.002, 0.004)])
+def test_largest_change_in_either_order(tmp_path, order):
+    record = linearity.recorded(make_record(tmp_path, {"tt_sample_1": FIRST,
+                                                       "tt_sample_2": FIRST}))
+    checked = checked_runs(tmp_path, {"tt_sample_1": ramp((10, 0.3 + order[0])),
+                                      "tt_sample_2": ramp((10, 0.3 + order[1]))})
+    change, folder, _ = linearity.against(checked, record)
+    assert change == pytest.approx(0.004, abs=1e-6)
+    assert folder == ("tt_sample_1" if order[0] > order[1] else "tt_sample_2")
+
+
+def test_runs_missing_from_either_side_fail(tmp_path):
+    record = linearity.recorded(make_record(tmp_path, {"tt_sample_1": FIRST,
+                                                       "tt_sample_2": SECOND}))
+    with pytest.raises(AnalysisError, match="not run .'tt_sample_2'."):
+        linearity.against(checked_runs(tmp_path / "one", {"tt_sample_1": FIRST}), record)
+    with pytest.raises(AnalysisError, match="not recorded .'tt_sample_3'."):
+        linearity.against(checked_runs(tmp_path / "three", {"tt_sample_1": FIRST,
+                                                            "tt_sample_2": SECOND,
+                                                            "tt_sample_3": FIRST}), record)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "run,dnl_max_lsb,dnl_min_lsb,inl_max_lsb\ntt_sample_1,0,0,0\n",
+    "run,dnl_max_lsb,dnl_min_lsb,inl_max_lsb,inl_min_lsb\ntt_sample_1,0,0,0\n",
+    "run,dnl_max_lsb,dnl_min_lsb,inl_max_lsb,inl_min_lsb\ntt_sample_1,0,0,0,x\n",
+    "run,dnl_max_lsb,dnl_min_lsb,inl_max_lsb,inl_min_lsb\ntt_sample_1,0,0,0,nan\n",
+    "run,dnl_max_lsb,dnl_min_lsb,inl_max_lsb,inl_min_lsb\ntt,0,0,0,0\n",
+    "run,dnl_max_lsb,dnl_min_lsb,inl_max_lsb,inl_min_lsb\ntt_sample_1,0,0,0,0\ntt_sample_1,0,0,0,0\n",
+])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "record.csv"
+    path.write_text(text)
+    with pytest.raises(AnalysisError, match="record.csv"):
+        linearity.recorded(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(AnalysisError, match="record.csv"):
+        linearity.recorded(tmp_path / "record.csv")
+
+
+def test_committed_records_read():
+    for kit in ("sky130", "sg13g2"):
+        path = Path(__file__).parent / "fixtures" / "dnl_before" / f"stim_{kit}.csv"
+        assert len(linearity.recorded(path)) == 200

@@ -107,37 +107,72 @@ than 1 ns ones.
 
 The benches are listed in the following table.
 
-=====  ====================================================  ==================
-Bench  Run                                                   Figures
-=====  ====================================================  ==================
-dnl    DC sweep of the code from 0 to 31, 32 currents to     dnl_max_lsb,
-       dnl.raw                                               dnl_min_lsb,
-                                                             inl_max_lsb,
-                                                             inl_min_lsb
-fs     operating point at code 31                            iout_ua, ivddl_ua
-drop   DC sweep of a source in place of the load, 0.1 V to   vdrop_v
-       VDDH, at code 31
-noise  ``.noise`` at code 31, 10 Hz to 10 kHz, per-device    irms_na
-       contributions to noise.raw; an AC run of a test
-       current across NB for its hand thermal noise
-charge one round at {code}: 20.5 us of settling, 200 us      imbalance_pct
-       anodic, 100 us gap, 200 us cathodic, 50 us of rest
-       without discharge; i(vsense) to charge.raw
-stress the same round, one open cycle, 50 us of discharge    lv_peak_v,
-       and 100 us of rest at {code}; every node to           hv_gate_peak_v,
-       stress.raw, read by the post command                  hv_drain_peak_v
-=====  ====================================================  ==================
+=======  ====================================================  ==================
+Bench    Run                                                   Figures
+=======  ====================================================  ==================
+dnl      transient of the code stepped from 0 to 31, 80 us a   dnl_max_lsb,
+         code with 1 ns edges; the 32 held currents to         dnl_min_lsb,
+         dnl.raw                                               inl_max_lsb,
+                                                               inl_min_lsb,
+                                                               settle_lsb
+opcheck  the dnl bench's steps, then fresh operating           held_codeK,
+         points at codes 1, 16, 31 and 0; no row, run by       op_codeK,
+         ``make analysis``                                     lsb_amps
+fs       operating point at code 31                            iout_ua, ivddl_ua
+drop     DC sweep of a source in place of the load, 0.1 V to   vdrop_v
+         VDDH, at code 31
+noise    ``.noise`` at code 31, 10 Hz to 10 kHz, per-device    irms_na
+         contributions to noise.raw; an AC run of a test
+         current across NB for its hand thermal noise
+charge   one round at {code}: 20.5 us of settling, 200 us      imbalance_pct
+         anodic, 100 us gap, 200 us cathodic, 50 us of rest
+         without discharge; i(vsense) to charge.raw
+stress   the same round, one open cycle, 50 us of discharge    lv_peak_v,
+         and 100 us of rest at {code}; every node to           hv_gate_peak_v,
+         stress.raw, read by the post command                  hv_drain_peak_v
+=======  ====================================================  ==================
 
-The dnl bench ramps thermometer line k from code k to k + 1. On SG13G2 a
-whole code per step moves a unit's current from the dump node to the output
-in one Newton solve, which fell back to gmin stepping at every code and took
-80 s a run. With 32 sub-steps a code it took 12 s before the bridge (22 s
-with it, tt sample 1 on an idle machine; 8 and 16 sub-steps fell back to
-gmin stepping again and took longer). SKY130, run in the kit's HSPICE mode,
-needs gmin stepping at every point whatever the step, so it takes whole
-codes and skips the first Newton attempt at each (``option noopiter``,
-which cut the iterations of tt sample 1 from 16390 to 13158 with the same
-DNL to 1e-10 LSB). The deck tells the kits apart by VDDH.
+The dnl bench steps the code in a transient, one whole code every 80 us
+with 1 ns edges, and reads the electrode current at the last time point
+before each edge (benches/code_steps.inc holds the stimulus that dnl and
+opcheck share). Every code starts from the settled state of the one
+before, so no point needs an operating point of its own. A DC sweep of
+whole codes failed its first Newton attempt at every point on both kits
+and fell back to gmin stepping from scratch at each, for two causes found
+on scratch copies of the tt decks:
+
+- SKY130, in the kit's HSPICE mode (``ngbehavior=hsa``, as signoff runs
+  it), fails the warm start of a DC sweep even when the swept source
+  changes nothing. The smallest circuit found is the ICB line of stim_bias:
+  eleven long LV sinks under the HV NMOS cascode into the HV PMOS diode
+  (doc/studies/warm_start_sky130.sp, 9 of 9 points fall back to gmin
+  stepping, 1 of 9 without the HSPICE mode). The same pattern sits in the
+  mirror's input (XIN under XINC) and the OTA's tail branch. Either device
+  taken as an LV device, the sink taken as an ideal source, or the count of
+  11 taken as 1, and the sweep converges. Breaking the replica loop, the
+  main regulated cascode or the mirror's OTA loop did not.
+- SG13G2 converges from the previous point for steps of 0.5 mcode, but
+  not across a unit's switch: the unit's current moves from the dump path
+  into X in one Newton solve, with X held by the two-stage regulator. The
+  DAC alone with its output on a source fails 3 of 4 whole codes
+  (doc/studies/whole_codes_sg13g2.sp); one unit with X on a source, or an
+  ideal 0.5 uA step into X, converges. itl2 = 1000 did not help.
+
+The transient integrates by backward Euler (Gear of order 1) with a trtol
+of 50. The trapezoidal rule rings at the long steps of a hold and left the
+held current up to 7e-3 LSB off the operating point on SG13G2 (1e-3 LSB
+with reltol 1e-5). With 10 ns edges 1 of 200 SG13G2 runs (Gear of order 2)
+and 12 of 200 (backward Euler) stopped inside an edge on a time step too
+small at IREF's node; with 1 ns edges the 13 runs that had stopped passed.
+The bench prints settle_lsb,
+the largest change of a held current over the last 10 us or more of its
+code. The transient's first operating point starts from the nodesets of
+benches/nodeset_code0.inc, and the fs and noise benches' from
+benches/nodeset_code31.inc; ``make nodesets`` writes both from fresh
+operating points at tt of both kits, the value chosen by VDDH. At tt the
+operating points then converge in 10 to 11 iterations instead of about
+1000 with gmin stepping; at the other corners they still fall back to gmin
+stepping, as a nodeset cannot depend on the temperature.
 
 The drop bench sweeps a source in place of the load in 50 mV steps and reads
 V(EA) where the current has fallen by 1 %, interpolated between steps; the
@@ -244,7 +279,14 @@ is IREF's node at 1.30 V, a VGS above the gate line.
 ``make analysis`` (part of ``make check``) reads every sample's dnl.raw under
 build/signoff/stim_KIT/spec/dnl, recomputes DNL and INL with numpy, holds
 each run to the figures its log printed within 1e-6 LSB, and holds the worst
-of the 200 runs to report.json within the same bound. It reads every
+of the 200 runs to report.json within the same bound. Every run's
+settle_lsb must be at most 1e-3 LSB, and every run's four figures must lie
+within 0.01 LSB of the record in tests/fixtures/dnl_before, made from the
+200 runs of each kit's DC sweep at commit 9d894b2. It runs the opcheck
+bench at the five corners with ``signoff sim CONFIG opcheck --schematic
+--samples 0`` and holds the held currents of codes 1, 16 and 31 to fresh
+operating points of the same codes, and the held current of code 31 to the
+sign-off's own fs run at that corner, all within 1e-3 LSB. It reads every
 corner's noise.raw, fails on a non-finite or negative contribution, holds
 irms_na to the integrated total, and holds the bottom switch NB's channel
 noise to 4kT gds times its squared gain integrated over the band, within a
@@ -316,11 +358,14 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   corners are their only check. Loop gain and phase margin are not
   measured, and the SG13G2 regulators settle to within 10 mV of VX in about
   4 us with a slow tail.
-- **Spurious DC points.** The clamp removed the 123 V points of IREF's
-  node that the solver found, but nothing in the benches proves that every
-  point is the circuit's own, and the numpy recomputation reads the same
-  currents. A SKY130 dnl deck (tt, sample 1) rerun with itl2 = 200
-  and 300 gave the same DNL and INL to within 1e-8 LSB.
+- **Second DC solutions.** On SG13G2 a fresh operating point at code 0 by
+  source stepping alone (``option noopiter gminsteps = 0``, tt) lands on a
+  state with 4.9 nA at the electrode instead of 1.65 uA, so the core has a
+  second, off state. The benches reach the working state by gmin stepping
+  or from the nodesets, and the opcheck bench holds codes 1, 16 and 31 of
+  the code steps to fresh operating points at every corner, but only
+  without mismatch and only at those codes. Start-up from zero supplies is
+  not simulated yet.
 - **Run time.** Every DC point of the SKY130 benches still needs gmin
   stepping, and through the bridge a drop run at 5 mV steps took over 14
   minutes of CPU, so the drop bench steps 50 mV. A charge or stress round
@@ -342,8 +387,12 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 - **Weak-unit fault.** It patches the DAC array and reruns the dnl bench
   (200 runs a kit), and comes with the array's layout. It is listed in
   signoff/pending.
-- **Kits told apart by VDDH.** The dnl bench chooses its step from VDDH. A
-  kit with a high supply under 4 V would take sub-steps.
+- **Kits told apart by VDDH.** The nodeset files choose each node's value
+  by VDDH (above 4 V for SKY130). A node of one kit only is set on both,
+  and the other kit's ngspice ignores it with a warning (26 such lines in
+  every SKY130 run of dnl, opcheck, fs and noise). A stale nodeset file
+  only costs the operating point its gmin stepping, but nothing checks
+  that the committed files match ``make nodesets``.
 - **Follower and clamp.** The SG13G2 follower and the clamp are sized as
   the weakest tabled device, not by a rule with checks at every corner.
 - **Reset release.** The state machine's reset is asynchronous in both

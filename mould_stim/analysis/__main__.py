@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import AnalysisError, charge, linearity, noise, stress
+from . import AnalysisError, charge, linearity, noise, opcheck, stress
 
 # corners x samples, corners, and corners x codes 1 and 31
 RUNS = {"dnl": 5 * 40, "noise": 5, "charge": 5 * 2}
@@ -32,15 +32,32 @@ def listed(check, name, path=MISSES):
     return texts
 
 
-def check_dnl(root, name, runs):
+def check_dnl(root, name, runs, before=None):
     summary = linearity.config(root, name, runs)
     for folder, found in summary["checked"]:
         print(f"{folder.name}: dnl {found['dnl_max_lsb']:.4f} / {found['dnl_min_lsb']:.4f} LSB, "
-              f"inl {found['inl_max_lsb']:.4f} / {found['inl_min_lsb']:.4f} LSB")
+              f"inl {found['inl_max_lsb']:.4f} / {found['inl_min_lsb']:.4f} LSB, "
+              f"settled within {found['settle_lsb']:.2g} LSB")
+    if before:
+        change, folder, figure = linearity.against(summary["checked"], linearity.recorded(before))
+        print(f"dnl {name}: every figure within {linearity.BEFORE:g} LSB of {before}, "
+              f"largest change {change:.3g} LSB ({figure} at {folder})")
     worst = {figure: value for figure, (value, _) in summary["worst"].items()}
     print(f"dnl {name}: {summary['runs']} runs agree with report.json: "
           f"dnl {worst['dnl_max_lsb']:.3g} / {worst['dnl_min_lsb']:.3g} LSB, "
           f"inl {worst['inl_max_lsb']:.3g} / {worst['inl_min_lsb']:.3g} LSB")
+
+
+def check_opcheck(root, name, corners):
+    summary = opcheck.config(root, name, corners)
+    for found in summary["checked"]:
+        codes = ", ".join(f"code {code} {pair['lsb']:+.2g}"
+                          for code, pair in found["codes"].items())
+        print(f"{found['folder'].name}: held against fresh operating point (LSB): {codes}, "
+              f"against fs {found['fs']['lsb']:+.2g}")
+    corner, where, apart = summary["worst"]
+    print(f"opcheck {name}: {len(summary['checked'])} corners agree within "
+          f"{opcheck.AGREEMENT:g} LSB, worst {apart:+.3g} LSB at {corner} {where}")
 
 
 def check_noise(root, name, runs, misses=MISSES):
@@ -100,9 +117,18 @@ def main(argv=None):
         sub.add_argument("name", help="sign-off configuration, e.g. stim_sky130")
         sub.add_argument("--runs", type=int, help=f"run folders expected (default: {about})")
         sub.add_argument("--root", default=".", help="project folder holding build/signoff")
+        if check == "dnl":
+            sub.add_argument("--before", help="record of every run's figures to stay near")
         if check == "charge":
             sub.add_argument("--rerun-corners", default=",".join(CORNERS),
                              help="corners whose code-1 run is rerun tighter")
+    sub = checks.add_parser("opcheck", help="held currents against fresh operating points")
+    sub.add_argument("name", help="sign-off configuration, e.g. stim_sky130")
+    sub.add_argument("--root", default=".", help="project folder holding build/signoff")
+    sub.add_argument("--corners", default=",".join(CORNERS), help="corners of signoff sim")
+    sub = checks.add_parser("dnl-table", help="CSV of every dnl sample run's figures")
+    sub.add_argument("folder", help="the dnl bench's folder of sample runs")
+    sub.add_argument("--runs", type=int, default=RUNS["dnl"], help="sample runs expected")
     sub = checks.add_parser("stress", help="post command of the stress bench")
     sub.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                      help="run folder (default: $SIGNOFF_DIR)")
@@ -118,9 +144,16 @@ def main(argv=None):
             if args.drop_raw:
                 (Path(args.folder) / stress.RAW).unlink()
             return 0
+        if args.check == "opcheck":
+            check_opcheck(args.root, args.name,
+                          [corner.strip() for corner in args.corners.split(",") if corner.strip()])
+            return 0
+        if args.check == "dnl-table":
+            print("\n".join(linearity.table(args.folder, args.runs)))
+            return 0
         runs = RUNS[args.check] if args.runs is None else args.runs
         if args.check == "dnl":
-            check_dnl(args.root, args.name, runs)
+            check_dnl(args.root, args.name, runs, args.before)
         elif args.check == "noise":
             check_noise(args.root, args.name, runs)
         else:

@@ -14,6 +14,8 @@ from .log import printed
 
 CODES = 32
 TOLERANCE = 1e-6                # LSB, against the bench's own print
+SETTLE = 1e-3                   # LSB, drift of a held code over its last 10 us
+BEFORE = 0.01                   # LSB, a run's figures against the recorded ones
 
 # figure -> sign-off row, and whether its worst is the greatest
 FIGURES = {
@@ -72,7 +74,7 @@ def bench_vector(source, plot, name):
     return plot.vector(held[0])
 
 
-def run(folder):
+def read(folder):
     """Figures of one bench run, held to the values the bench printed."""
     folder = Path(folder)
     source = folder / "dnl.raw"
@@ -103,6 +105,18 @@ def run(folder):
         if abs(value - found[name]) > TOLERANCE:
             raise AnalysisError(f"{log}: {name} = {value:.9g}, the raw file gives "
                                 f"{found[name]:.9g} LSB")
+    return found
+
+
+def run(folder):
+    """Figures of one run of the code steps, whose every code has settled."""
+    found = read(folder)
+    log = Path(folder) / "run.log"
+    settle = printed(log, "settle_lsb")
+    if not 0 <= settle <= SETTLE:
+        raise AnalysisError(f"{log}: settle_lsb = {settle:.6g}, a held code moves by more than "
+                            f"{SETTLE:g} LSB over its last 10 us")
+    found["settle_lsb"] = settle
     return found
 
 
@@ -145,15 +159,21 @@ def report_values(source, report, row):
     return key, values
 
 
-def config(root, name, runs):
-    """Every corner and sample of a configuration, the worst held to report.json."""
-    base = Path(root) / "build" / "signoff" / name
-    spec = base / "spec" / "dnl"
+def sample_folders(spec, runs):
+    """The corner_sample_N folders of the dnl bench, in corner and sample order."""
+    spec = Path(spec)
     if not spec.is_dir():
         raise AnalysisError(f"no folder {spec}")
     folders = sorted((path for path in spec.glob("*_sample_*") if path.is_dir()), key=sample_key)
     if len(folders) != runs:
         raise AnalysisError(f"{spec} holds {len(folders)} sample folders, not {runs}")
+    return folders
+
+
+def config(root, name, runs):
+    """Every corner and sample of a configuration, the worst held to report.json."""
+    base = Path(root) / "build" / "signoff" / name
+    folders = sample_folders(base / "spec" / "dnl", runs)
 
     # worst over corners and samples
     checked = [(folder, run(folder)) for folder in folders]
@@ -179,3 +199,62 @@ def config(root, name, runs):
                                     f"give {value:.9g} LSB at {folder.name}")
 
     return {"runs": len(checked), "worst": worst, "checked": checked}
+
+
+# ============================================================================
+# Figures recorded before a change of the bench
+# ============================================================================
+
+
+def table(spec, runs):
+    """CSV lines of every sample run's four figures, for a record."""
+    lines = ["run," + ",".join(FIGURES)]
+    for folder in sample_folders(spec, runs):
+        found = read(folder)
+        lines.append(folder.name + "," + ",".join(f"{found[name]:.9g}" for name in FIGURES))
+    return lines
+
+
+def recorded(path):
+    """Run name -> the four figures of a record written by table."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise AnalysisError(f"{path}: {error.strerror}") from None
+    header = "run," + ",".join(FIGURES)
+    if not lines or lines[0] != header:
+        raise AnalysisError(f"{path}: the first line is not '{header}'")
+    record = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        values = [raw.number(field) for field in fields[1:]]
+        if (len(fields) != len(FIGURES) + 1 or not SAMPLE.fullmatch(fields[0])
+                or any(value is None or not math.isfinite(value) for value in values)):
+            raise AnalysisError(f"{path}:{number}: unreadable line '{line}'")
+        if fields[0] in record:
+            raise AnalysisError(f"{path}:{number}: {fields[0]} again")
+        record[fields[0]] = dict(zip(FIGURES, values))
+    return record
+
+
+def against(checked, record, tolerance=BEFORE):
+    """The largest change of any figure of any run from its record."""
+    runs = {folder.name for folder, _ in checked}
+    if runs != set(record):
+        missing = sorted(set(record) - runs)
+        extra = sorted(runs - set(record))
+        raise AnalysisError(f"the runs and the record differ: not run {missing[:3]}, "
+                            f"not recorded {extra[:3]}")
+    largest = (0.0, None, None)
+    for folder, found in checked:
+        for name in FIGURES:
+            change = abs(found[name] - record[folder.name][name])
+            if change > tolerance:
+                raise AnalysisError(f"{folder.name}: {name} = {found[name]:.6g} LSB, "
+                                    f"{change:.3g} LSB from the recorded "
+                                    f"{record[folder.name][name]:.6g}")
+            if change > largest[0] or largest[1] is None:
+                largest = (change, folder.name, name)
+    return largest

@@ -27,14 +27,28 @@ SIGNOFF ERROR. The transient benches load the controller through ngspice's
 d_cosim from build/rtl/bridge_ctrl.vvp (`make rtl`). `make check` ends with
 `make analysis`, the project's own cross-checks of those runs: DNL and INL
 are recomputed with numpy from the raw file of each of the 200 dnl runs per
-kit and held to report.json, every noise contribution of the noise bench
+kit and held to report.json and, within 0.01 LSB, to the record in
+tests/fixtures/dnl_before, every code of the dnl bench's steps must have
+settled within 1e-3 LSB, the held currents of codes 1, 16 and 31 are held
+to fresh operating points and to the fs runs at every corner within 1e-3
+LSB (the opcheck bench, run by `signoff sim`), every noise contribution of
+the noise bench
 must be finite and not negative and the bottom switch's noise must lie
 within a factor of 2 of 4kT gds, and every round's charge is recomputed with
 numpy and the code-1 rounds rerun at reltol 1e-6 and half the maximum step.
 A failure that mould_stim/analysis/misses.toml lists is printed as a listed
 miss, and that miss must occur. CI runs `bash .ci/run`, which calls
-`make check` and prints signoff/pending and the run time of each
-configuration. In the CI run of commit a6c42a6 on 8 cores, stim_sg13g2 took
+`make check` and prints signoff/pending, then the core-time table of
+`python -m mould_stim.coretime`: the runs and summed core-seconds of every
+bench of every configuration, read from signoff's run folders, and the wall
+time of the tests, testbench, proofs, kit LVS deck and `make analysis`. An
+unreadable run folder or time file fails CI. doc/reports/check_time.rst
+holds the measured table against a budget per item. `make nodesets` writes
+the nodesets that the dnl, opcheck, fs and noise benches start their
+operating points from (benches/nodeset_code0.inc and nodeset_code31.inc),
+from fresh operating points of both kits at tt.
+
+In the CI run of commit a6c42a6 on 8 cores, stim_sg13g2 took
 981 s and stim_sky130 634 s, most of it in the 200 dnl runs and the 25
 transient rounds per kit, and the whole run 1737 s. .ci/run bounds
 `make check` at 58 minutes.
@@ -99,7 +113,7 @@ The folders are listed in the following table.
 | design/ | targets of the sizing rules; per kit, device tables, the generated sizing file and the device-sweep file |
 | cells/KIT/ | schematic netlists, generated from the templates |
 | rtl/, tb/ | the bridge controller, its testbench and its proofs |
-| benches/ | ngspice decks, shared by both kits: unit, dnl, fs, drop, noise, charge, stress |
+| benches/ | ngspice decks, shared by both kits: unit, dnl, opcheck, fs, drop, noise, charge, stress; the code steps and the nodesets they include |
 | signoff/ | configurations, the copied locked limits, pending |
 | tests/ | pytest, with tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for planted bugs |
 | doc/ | design review, sizing, reports and studies |
