@@ -49,24 +49,38 @@ def benches(config):
     return names
 
 
+def run_folders(folder):
+    try:
+        return sorted(path for path in Path(folder).iterdir() if path.is_dir())
+    except OSError:
+        return []
+
+
 def configuration(root, config):
-    """(bench, runs, seconds) of every bench of one configuration."""
+    """(bench, runs, seconds) of every bench of one configuration.
+
+    A bench that no row uses is not run by signoff run; its runs are those
+    of signoff sim, which make analysis calls, and the row says so.
+    """
     names = benches(config)
     if not names:
         return []
-    spec = Path(root) / "build/signoff" / Path(config).stem / "spec"
+    base = Path(root) / "build/signoff"
+    spec = base / Path(config).stem / "spec"
     if not spec.is_dir():
         raise CoreTimeError(f"{spec}: no spec folder")
     rows = []
     for name in names:
         folder = spec / name
-        try:
-            runs = sorted(path for path in folder.iterdir() if path.is_dir())
-        except OSError:
-            runs = []
+        runs = run_folders(folder)
+        label = name
         if not runs:
-            raise CoreTimeError(f"{folder}: no run folder")
-        rows.append((name, len(runs), math.fsum(run_seconds(run) for run in runs)))
+            simulated = base / f"{Path(config).stem}.sim.{name}" / "spec" / name
+            runs = run_folders(simulated)
+            label = f"{name} (signoff sim)"
+        if not runs:
+            raise CoreTimeError(f"{folder}: no run folder, nor one of signoff sim")
+        rows.append((label, len(runs), math.fsum(run_seconds(run) for run in runs)))
     return rows
 
 

@@ -111,6 +111,22 @@ def test_empty_or_missing_bench_folder_fails(tmp_path):
         coretime.configuration(tmp_path, path)
 
 
+def test_bench_without_a_row_is_read_from_signoff_sim(tmp_path):
+    path = config(tmp_path, "stim", ["dnl", "opcheck"])
+    run(spec(tmp_path, "stim") / "dnl" / "tt", 1)
+    simulated = tmp_path / "build" / "signoff" / "stim.sim.opcheck" / "spec" / "opcheck"
+    run(simulated / "tt", 2.5)
+    run(simulated / "ss_hot", 0.5)
+    assert coretime.configuration(tmp_path, path) == [("dnl", 1, 1.0),
+                                                      ("opcheck (signoff sim)", 2, 3.0)]
+    for folder in simulated.iterdir():
+        for name in ("run.sp", "run.log"):
+            (folder / name).unlink()
+        folder.rmdir()
+    with pytest.raises(coretime.CoreTimeError, match="opcheck: no run folder, nor one"):
+        coretime.configuration(tmp_path, path)
+
+
 def test_garbled_configuration_or_nameless_bench_fails(tmp_path):
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[bench]\nname = ")
