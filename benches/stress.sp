@@ -7,13 +7,16 @@ VDDL vddl 0 {vdd}
 VDDH vddh 0 {vddh}
 IREF 0 iref {iref}
 
-* controller inputs: 1 MHz clock crossing its threshold at 0.5 us and every
-* 1 us after, reset released at 1.9 us, start seen by the edge at 20.5 us,
-* which leaves the DAC and mirror 18 us to settle into the dump path at the
-* code. The clock is analog with slow edges: a digital d_osc clock made the
-* co-simulation fail on a rejected time step ("time reversal" in the Icarus
-* shim), and 50 ns edges take fewer steps than 1 ns ones.
-VCLK  clk   0 pulse(0 1 0.475u 50n 50n 0.45u 1u)
+* controller inputs: 1 MHz clock rising at 0.5 us and every 1 us after,
+* reset released at 1.9 us, start seen by the edge at 20.5 us, which leaves
+* the DAC and mirror 18 us to settle into the dump path at the code.
+* The clock steps up 1 ps ahead of each corner of VTICK, whose breakpoint
+* puts a time point there, so the adc_bridge sees every edge at its exact
+* time. Ramps cost four breakpoints a cycle, and a digital d_osc clock failed
+* on rejected steps ("time reversal" in the Icarus shim). The clock is high
+* for a quarter cycle, so that no step up to 750 ns can pass over the low part.
+VTICK tick  0 pwl(0 0 1u 1) r = 0 td = 0.5u
+BCLK  clk   0 V = ((time - 0.5u + 1p) / 1u - floor((time - 0.5u + 1p) / 1u)) < 0.25 ? 1 : 0
 VRST  rst   0 pwl(0 0 1.9u 0 1.901u 1)
 VGO   go    0 pwl(0 0 19.9u 0 19.901u 1 20.9u 1 20.901u 0)
 VHI   hi    0 1
@@ -25,6 +28,10 @@ VC1   c1    0 {floor(code / 2) - 2 * floor(code / 4)}
 VC0   c0    0 {code - 2 * floor(code / 2)}
 .model logic_in adc_bridge(in_low = 0.5 in_high = 0.5)
 AIN [clk rst go c4 c3 c2 c1 c0 hi lo] [dclk drst dgo dc4 dc3 dc2 dc1 dc0 dhi dlo] logic_in
+
+* XSPICE lets a code model's input move 0.1 V an iteration, which cost every
+* clock step eight Newton iterations. These inputs are ideal sources.
+.option convabsstep = 10
 
 * the state machine, compiled from rtl/bridge_ctrl.v; lengths 200, 100 and
 * a discharge of 50, MSB first

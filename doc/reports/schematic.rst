@@ -97,13 +97,30 @@ closed) and load EA with RS (4.7 kOhm) alone, returned to VSS through NB.
 The transient benches load the electrode with the full model (RS in series
 with CDL = 330 nF, shunted by RCT = 40 MOhm), discharged at the start, and
 take every switch and thermometer line from the state machine through
-ngspice's d_cosim (Icarus Verilog), clocked at 1 MHz by an analog source
-with 50 ns edges through an adc_bridge. A digital clock (d_osc) made a round
-2.5 times faster for the same charge (within 0.2 fC at code 1 on both kits
-at tt), but in the CI run of commit b533a76 two of the 15 SG13G2 stress runs
-stopped with "time reversal in Icarus Shim VPI", a time step rejected after
-the co-simulator had moved on. The 50 ns edges take about 30 % fewer steps
-than 1 ns ones.
+ngspice's d_cosim (Icarus Verilog), clocked at 1 MHz through an adc_bridge.
+The clock is a behavioural source that steps up 1 ps ahead of 0.5 us and of
+every 1 us after, and a PWL source with a corner at each of those times puts
+a breakpoint, and so a time point, on every rising edge. The adc_bridge thus
+sees each edge at its exact time, for one breakpoint a cycle. The clock is
+high for 250 ns of each cycle, so that no step up to 750 ns can pass over the
+low part and lose an edge. XSPICE lets a code model's analog input move at
+most 0.1 V an iteration, which cost every clock step eight Newton
+iterations, and the benches lift that limit (``option convabsstep``) because
+the adc_bridge inputs are ideal sources.
+
+The earlier clock, a pulse source with 50 ns ramps, put four breakpoints in
+every cycle, and after each the time step grew again from a few
+nanoseconds. A charge round on SG13G2 at tt and code 1 took 13158 time
+points and 32906 Newton iterations with it, against 3572 and 7886 now. At tt
+a charge run takes 35 s against 126 s before on SG13G2 and 17 s against
+59 s on SKY130, and a stress run 39 s against 154 s and 20 s against 69 s
+(code 1 and code 0, each pair run side by side on a shared machine). Over
+the five corners and all codes the imbalance moved by at most 4.4e-5 % and
+the stress peaks by at most 1.6 mV.
+A digital clock (d_osc) made a round 2.5 times faster for the same charge
+(within 0.2 fC at code 1 on both kits at tt), but in the CI run of commit
+b533a76 two of the 15 SG13G2 stress runs stopped with "time reversal in
+Icarus Shim VPI", a time step rejected after the co-simulator had moved on.
 
 The benches are listed in the following table.
 
@@ -150,7 +167,7 @@ charge), and imbalance_pct is 100 times their ratio. The stress bench's post
 command (``python -m mould_stim.analysis stress``) flattens run.sp and
 cells.spice to every MOS device's terminal nets, reads them from stress.raw,
 prints the three peaks with the device, pair and time of each, and deletes
-the raw file, which is 180 MB to 250 MB a run. The state machine's outputs
+the raw file, which is 30 MB to 45 MB a run. The state machine's outputs
 read 0 until its first clock edge, so both decks hold DUMP closed for the
 first 0.6 us, as the reset holds it.
 
