@@ -32,27 +32,60 @@ def test_voltages_keep_core_nodes_only(tmp_path):
     assert found == {"xdut.top": 1.2476, "xdut.xdac.x": 0.45778}
 
 
-def test_lines_choose_each_kit_by_vddh():
-    text = nodeset.lines({"sky130": {"xdut.top": 1.2476, "xdut.xdac.x": 0.45778},
-                          "sg13g2": {"xdut.top": 0.82004, "xdut.xdac.x": 0.333,
-                                     "xdut.xdac.vr": 0.3331}}, "made by the test")
+def test_lines_choose_each_corner_by_vddh():
+    points = {5.5: {"xdut.top": 1.1}, 5.0: {"xdut.top": 1.2476}, 4.5: {"xdut.top": 1.3},
+              3.6: {"xdut.top": 0.7}, 3.3: {"xdut.top": 0.82004, "xdut.xdac.vr": 0.3331},
+              3.0: {"xdut.top": 0.9}}
+    text = nodeset.lines(points, "made by the test")
     assert text[0] == "* made by the test"
-    assert text[2:] == [".nodeset v(xdut.top) = {vddh > 4 ? 1.248 : 0.82}",
-                        ".nodeset v(xdut.xdac.vr) = 0.3331",
-                        ".nodeset v(xdut.xdac.x) = {vddh > 4 ? 0.4578 : 0.333}"]
+    assert text[2:] == [
+        ".nodeset v(xdut.top) = {5.25 < vddh ? 1.1 : 4.75 < vddh ? 1.248 : 4.05 < vddh ? 1.3 : "
+        "3.45 < vddh ? 0.7 : 3.15 < vddh ? 0.82 : 0.9}",
+        ".nodeset v(xdut.xdac.vr) = 0.3331"]
+
+
+@pytest.mark.parametrize("order", [(5.0, 3.3), (3.3, 5.0)])
+def test_lines_sort_the_supplies_in_either_order(order):
+    points = {vddh: {"xdut.top": vddh / 4} for vddh in order}
+    assert nodeset.lines(points, "t")[2] == ".nodeset v(xdut.top) = {4.15 < vddh ? 1.25 : 0.825}"
+
+
+def test_supplies_of_a_limits_file(tmp_path):
+    path = tmp_path / "stim_test.limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nparams = {vddh = 3.30}\n'
+                    '[[corner]]\nname = "ss_cold"\nparams = {vddh = 3.00}\n')
+    assert nodeset.supplies(path) == {"tt": 3.3, "ss_cold": 3.0}
+    path.write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(AnalysisError, match="no VDDH"):
+        nodeset.supplies(path)
 
 
 def test_command_line_writes_the_file(tmp_path):
-    sky = write_raw(tmp_path / "sky.raw", SKY130)
-    sg = write_raw(tmp_path / "sg.raw", SG13G2)
+    for kit, vddh, columns in (("sky130", (5.0, 4.5, 5.5), SKY130), ("sg13g2", (3.3, 3.0, 3.6), SG13G2)):
+        limits = tmp_path / "signoff" / f"stim_{kit}.limits.toml"
+        limits.parent.mkdir(parents=True, exist_ok=True)
+        limits.write_text("".join(f'[[corner]]\nname = "{corner}"\nparams = {{vddh = {value}}}\n'
+                                  for corner, value in zip(nodeset.CORNERS, vddh)))
+        for corner in nodeset.CORNERS:
+            folder = tmp_path / "build/signoff" / f"stim_{kit}.sim.opcheck/spec/opcheck" / corner
+            folder.mkdir(parents=True)
+            write_raw(folder / "code0.raw", columns)
     out = tmp_path / "nodeset.inc"
-    assert nodeset.main(["the core at code 0", str(sky), str(sg), "--out", str(out)]) == 0
+    assert nodeset.main(["the core at code 0", "0", "--root", str(tmp_path), "--out", str(out)]) == 0
     lines = out.read_text().splitlines()
     assert lines[0] == "* the core at code 0"
+    assert lines[2] == (".nodeset v(xdut.top) = {5.25 < vddh ? 1.248 : 4.75 < vddh ? 1.248 : "
+                        "4.05 < vddh ? 1.248 : 3.45 < vddh ? 0.82 : 3.15 < vddh ? 0.82 : 0.82}")
     assert len(lines) == 5
 
+    # a missing operating point fails and writes nothing
+    (tmp_path / "build/signoff/stim_sg13g2.sim.opcheck/spec/opcheck/ff_cold/code0.raw").unlink()
+    out.unlink()
+    assert nodeset.main(["t", "0", "--root", str(tmp_path), "--out", str(out)]) == 1
+    assert not out.exists()
 
-def test_missing_garbled_or_empty_operating_point_fails(tmp_path, capsys):
+
+def test_missing_garbled_or_empty_operating_point_fails(tmp_path):
     with pytest.raises(AnalysisError):
         nodeset.voltages(tmp_path / "none.raw")
     with pytest.raises(AnalysisError, match="not one operating point"):
@@ -60,8 +93,5 @@ def test_missing_garbled_or_empty_operating_point_fails(tmp_path, capsys):
     with pytest.raises(AnalysisError, match="no node of the core"):
         nodeset.voltages(write_raw(tmp_path / "bare.raw", {"v(vddh)": 5.0}))
     (tmp_path / "bad.raw").write_text("Title: nothing\n")
-    sg = write_raw(tmp_path / "sg.raw", SG13G2)
-    out = tmp_path / "nodeset.inc"
-    assert nodeset.main(["t", str(tmp_path / "bad.raw"), str(sg), "--out", str(out)]) == 1
-    assert capsys.readouterr().err.startswith("error: ")
-    assert not out.exists()
+    with pytest.raises(AnalysisError):
+        nodeset.voltages(tmp_path / "bad.raw")

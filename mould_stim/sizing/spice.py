@@ -142,6 +142,10 @@ def run(deck, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
+
+    # one thread a run, and the kit's model checks skipped: they take three
+    # quarters of a SKY130 deck's load and change no result
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
