@@ -34,8 +34,9 @@ def test_voltages_keep_core_nodes_only(tmp_path):
 
 def test_lines_choose_each_corner_by_vddh():
     points = {5.5: {"xdut.top": 1.1}, 5.0: {"xdut.top": 1.2476}, 4.5: {"xdut.top": 1.3},
-              3.6: {"xdut.top": 0.7}, 3.3: {"xdut.top": 0.82004, "xdut.xdac.vr": 0.3331},
-              3.0: {"xdut.top": 0.9}}
+              3.6: {"xdut.top": 0.7, "xdut.xdac.vr": 0.3},
+              3.3: {"xdut.top": 0.82004, "xdut.xdac.vr": 0.3331},
+              3.0: {"xdut.top": 0.9, "xdut.xdac.vr": 0.36}}
     text = nodeset.lines(points, "made by the test")
     assert text[0] == "* made by the test"
     assert text[2:] == [

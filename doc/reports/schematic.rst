@@ -185,11 +185,17 @@ The bench prints settle_lsb,
 the largest change of a held current over the last 10 us or more of its
 code. The transient's first operating point starts from the nodesets of
 benches/nodeset_code0.inc, and the fs and noise benches' from
-benches/nodeset_code31.inc; ``make nodesets`` writes both from fresh
-operating points at tt of both kits, the value chosen by VDDH. At tt the
-operating points then converge in 10 to 11 iterations instead of about
-1000 with gmin stepping; at the other corners they still fall back to gmin
-stepping, as a nodeset cannot depend on the temperature.
+benches/nodeset_code31.inc. ``make nodesets`` writes both from fresh
+operating points of both kits at tt, ss_cold and ff_cold, found with no
+nodesets, each node's value chosen by VDDH, which tells the kits and their
+process corners apart. The hot and cold corners of a process share VDDH
+and take the cold values. A node of one kit only takes its tt value as a
+plain number, because ngspice stops on a nodeset expression for a node that
+it lacks. With these files the nominal operating points of dnl and fs
+converged in 10 to 20 iterations at tt, ss_cold and ff_cold on SKY130 and
+at every corner but ss_cold on SG13G2, and fell back to gmin stepping at
+the others (about 500 iterations on SKY130 and 1000 on SG13G2). A nodeset
+cannot depend on the temperature.
 
 The drop bench sweeps a source in place of the load in 50 mV steps and reads
 V(EA) where the current has fallen by 1 %, interpolated between steps; the
@@ -404,12 +410,20 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 - **Weak-unit fault.** It patches the DAC array and reruns the dnl bench
   (200 runs a kit), and comes with the array's layout. It is listed in
   signoff/pending.
-- **Kits told apart by VDDH.** The nodeset files choose each node's value
-  by VDDH (above 4 V for SKY130). A node of one kit only is set on both,
-  and the other kit's ngspice ignores it with a warning (26 such lines in
-  every SKY130 run of dnl, opcheck, fs and noise). A stale nodeset file
-  only costs the operating point its gmin stepping, but nothing checks
-  that the committed files match ``make nodesets``.
+- **Slow code edges on SG13G2.** With code edges of 2 us or 10 us, each of
+  13 SG13G2 dnl runs tried stopped on a time step too small at IREF's node
+  while a unit was half switched; with 10 ns edges 1 run in 200 (Gear of
+  order 2) or 12 in 200 (backward Euler) did, and with 1 ns edges none of
+  the 400 runs of ``signoff sim ... dnl --samples 40`` on both kits. The
+  cause was not found. The loops of the core have no stability study yet.
+- **Corners told apart by VDDH.** The nodeset files choose each node's
+  value by VDDH, which differs between the kits and their process corners
+  but not between the hot and cold corners. A node of one kit only is set
+  on both, and the other kit's ngspice ignores it with a warning (26 such
+  lines in every SKY130 run of dnl, opcheck, fs and noise, one in every
+  SG13G2 run). A stale nodeset file only costs the operating point its gmin
+  stepping, but nothing checks that the committed files match ``make
+  nodesets``.
 - **Follower and clamp.** The SG13G2 follower and the clamp are sized as
   the weakest tabled device, not by a rule with checks at every corner.
 - **Reset release.** The state machine's reset is asynchronous in both
