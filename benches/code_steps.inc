@@ -6,46 +6,48 @@ VDDL vddl 0 {vdd}
 VDDH vddh 0 {vddh}
 IREF 0 iref {iref}
 
-* thermometer code, one whole code every 80 us with 1 ns edges. A DC sweep
-* of whole codes fails its first Newton attempt at every point on both kits
-* (SKY130 in the kit's HSPICE mode even with no change at all), and each
-* point then falls back to gmin stepping from scratch; the transient starts
-* every code from the last one's settled state instead. With 10 ns edges, 1
-* to 12 SG13G2 runs in 200 stopped inside an edge on a time step too small
-* at IREF's node.
+* thermometer code, one whole code every 80 us. A DC sweep of whole codes
+* fails its first Newton attempt at every point on both kits (SKY130 in the
+* kit's HSPICE mode even with no change at all), and each point then falls
+* back to gmin stepping from scratch; the transient starts every code from
+* the last one's settled state instead. The edges take 1 ns on SG13G2, where
+* 1 to 12 runs in 200 stopped inside 10 ns edges on a time step too small at
+* IREF's node, and 1 us on SKY130, which takes a third fewer iterations.
+.param edge = {vddh > 4 ? 1u : 1n}
+VEDGE edge 0 {edge}
 VCODE code shift PWL(
-+ 0 0 79.999u 0
-+ 80u 1 159.999u 1
-+ 160u 2 239.999u 2
-+ 240u 3 319.999u 3
-+ 320u 4 399.999u 4
-+ 400u 5 479.999u 5
-+ 480u 6 559.999u 6
-+ 560u 7 639.999u 7
-+ 640u 8 719.999u 8
-+ 720u 9 799.999u 9
-+ 800u 10 879.999u 10
-+ 880u 11 959.999u 11
-+ 960u 12 1039.999u 12
-+ 1040u 13 1119.999u 13
-+ 1120u 14 1199.999u 14
-+ 1200u 15 1279.999u 15
-+ 1280u 16 1359.999u 16
-+ 1360u 17 1439.999u 17
-+ 1440u 18 1519.999u 18
-+ 1520u 19 1599.999u 19
-+ 1600u 20 1679.999u 20
-+ 1680u 21 1759.999u 21
-+ 1760u 22 1839.999u 22
-+ 1840u 23 1919.999u 23
-+ 1920u 24 1999.999u 24
-+ 2000u 25 2079.999u 25
-+ 2080u 26 2159.999u 26
-+ 2160u 27 2239.999u 27
-+ 2240u 28 2319.999u 28
-+ 2320u 29 2399.999u 29
-+ 2400u 30 2479.999u 30
-+ 2480u 31 2559.999u 31
++ 0 0 {80u - edge} 0
++ 80u 1 {160u - edge} 1
++ 160u 2 {240u - edge} 2
++ 240u 3 {320u - edge} 3
++ 320u 4 {400u - edge} 4
++ 400u 5 {480u - edge} 5
++ 480u 6 {560u - edge} 6
++ 560u 7 {640u - edge} 7
++ 640u 8 {720u - edge} 8
++ 720u 9 {800u - edge} 9
++ 800u 10 {880u - edge} 10
++ 880u 11 {960u - edge} 11
++ 960u 12 {1040u - edge} 12
++ 1040u 13 {1120u - edge} 13
++ 1120u 14 {1200u - edge} 14
++ 1200u 15 {1280u - edge} 15
++ 1280u 16 {1360u - edge} 16
++ 1360u 17 {1440u - edge} 17
++ 1440u 18 {1520u - edge} 18
++ 1520u 19 {1600u - edge} 19
++ 1600u 20 {1680u - edge} 20
++ 1680u 21 {1760u - edge} 21
++ 1760u 22 {1840u - edge} 22
++ 1840u 23 {1920u - edge} 23
++ 1920u 24 {2000u - edge} 24
++ 2000u 25 {2080u - edge} 25
++ 2080u 26 {2160u - edge} 26
++ 2160u 27 {2240u - edge} 27
++ 2240u 28 {2320u - edge} 28
++ 2320u 29 {2400u - edge} 29
++ 2400u 30 {2480u - edge} 30
++ 2480u 31 {2560u - edge} 31
 + )
 * a fixed shift of the code, for operating points at one code
 VSHIFT shift 0 0

@@ -11,6 +11,7 @@ set numdgt = 12
 * grow faster.
 option method = gear maxord = 1 trtol = 50
 tran 1n 2560u 0 10u
+let edge = v(edge)[0]
 
 * held current at the last time point before each code's next edge, and at
 * the last one 10 us before that
@@ -19,8 +20,8 @@ let held_end = vector(32)
 let held_early = vector(32)
 let k = 0
 while k < 32
-  let last = mean(time le 80u * (k + 1) - 1n + 1p) * length(time) - 1
-  let early = mean(time le 80u * (k + 1) - 10u + 1p) * length(time) - 1
+  let last = mean(time le 80u * (k + 1) - edge + 1p) * length(time) - 1
+  let early = mean(time le 80u * (k + 1) - edge - 10u + 1p) * length(time) - 1
   let held_end[k] = i(vsense)[$&last]
   let held_early[k] = i(vsense)[$&early]
   let k = k + 1

@@ -8,10 +8,11 @@ set numdgt = 12
 * the dnl bench's integration and steps
 option method = gear maxord = 1 trtol = 50
 tran 1n 2560u 0 10u
+let edge = v(edge)[0]
 
 * held current at the last time point before each code's next edge
 foreach code 0 1 16 31
-  let last = mean(time le 80u * ($code + 1) - 1n + 1p) * length(time) - 1
+  let last = mean(time le 80u * ($code + 1) - edge + 1p) * length(time) - 1
   let held_code$code = i(vsense)[$&last]
 end
 let lsb_amps = (held_code31 - held_code0) / 31

@@ -128,8 +128,8 @@ The benches are listed in the following table.
 Bench    Run                                                   Figures
 =======  ====================================================  ==================
 dnl      transient of the code stepped from 0 to 31, 80 us a   dnl_max_lsb,
-         code with 1 ns edges; the 32 held currents to         dnl_min_lsb,
-         dnl.raw                                               inl_max_lsb,
+         code with 1 us (SKY130) or 1 ns edges; the 32 held    dnl_min_lsb,
+         currents to dnl.raw                                   inl_max_lsb,
                                                                inl_min_lsb,
                                                                settle_lsb
 opcheck  the dnl bench's steps, then fresh operating           held_codeK,
@@ -150,7 +150,7 @@ stress   the same round, one open cycle, 50 us of discharge    lv_peak_v,
 =======  ====================================================  ==================
 
 The dnl bench steps the code in a transient, one whole code every 80 us
-with 1 ns edges, and reads the electrode current at the last time point
+with edges of 1 us on SKY130 and 1 ns on SG13G2, and reads the electrode current at the last time point
 before each edge (benches/code_steps.inc holds the stimulus that dnl and
 opcheck share). Every code starts from the settled state of the one
 before, so no point needs an operating point of its own. A DC sweep of
@@ -181,6 +181,8 @@ held current up to 7e-3 LSB off the operating point on SG13G2 (1e-3 LSB
 with reltol 1e-5). With 10 ns edges 1 of 200 SG13G2 runs (Gear of order 2)
 and 12 of 200 (backward Euler) stopped inside an edge on a time step too
 small at IREF's node; with 1 ns edges the 13 runs that had stopped passed.
+SKY130 shows no such stop, and its 1 us edges take about a third fewer
+iterations than 1 ns ones (tt, 1794 against 2587).
 The bench prints settle_lsb,
 the largest change of a held current over the last 10 us or more of its
 code. The transient's first operating point starts from the nodesets of

@@ -1,5 +1,6 @@
 * ramp_dnl: a 1 uA ramp with code 10 raised by 0.25 uA, through the dnl bench's control lines
-VCODE code 0 PWL(0 0 79.999u 0 80u 1 159.999u 1 160u 2 239.999u 2 240u 3 319.999u 3 320u 4 399.999u 4 400u 5 479.999u 5 480u 6 559.999u 6 560u 7 639.999u 7 640u 8 719.999u 8 720u 9 799.999u 9 800u 10 879.999u 10 880u 11 959.999u 11 960u 12 1040u 12 1040u 13 1120u 13 1120u 14 1200u 14 1200u 15 1280u 15 1280u 16 1360u 16 1360u 17 1440u 17 1440u 18 1520u 18 1520u 19 1600u 19 1600u 20 1680u 20 1680u 21 1760u 21 1760u 22 1840u 22 1840u 23 1920u 23 1920u 24 2000u 24 2000u 25 2080u 25 2080u 26 2160u 26 2160u 27 2240u 27 2240u 28 2320u 28 2320u 29 2400u 29 2400u 30 2480u 30 2480u 31 2560u 31)
+VCODE code 0 PWL(0 0 79.999u 0 80u 1 159.999u 1 160u 2 239.999u 2 240u 3 319.999u 3 320u 4 399.999u 4 400u 5 479.999u 5 480u 6 559.999u 6 560u 7 639.999u 7 640u 8 719.999u 8 720u 9 799.999u 9 800u 10 879.999u 10 880u 11 959.999u 11 960u 12 1039.999u 12 1040u 13 1119.999u 13 1120u 14 1199.999u 14 1200u 15 1279.999u 15 1280u 16 1359.999u 16 1360u 17 1439.999u 17 1440u 18 1519.999u 18 1520u 19 1599.999u 19 1600u 20 1679.999u 20 1680u 21 1759.999u 21 1760u 22 1839.999u 22 1840u 23 1919.999u 23 1920u 24 1999.999u 24 2000u 25 2079.999u 25 2080u 26 2159.999u 26 2160u 27 2239.999u 27 2240u 28 2319.999u 28 2320u 29 2399.999u 29 2400u 30 2479.999u 30 2480u 31 2559.999u 31)
+VEDGE edge 0 1n
 BOUT 0 out I = 1e-6 * V(code) + 0.25e-6 * (V(code) > 9.5) * (V(code) < 10.5)
 VSENSE out 0 0
 
@@ -11,6 +12,7 @@ set numdgt = 12
 * grow faster.
 option method = gear maxord = 1 trtol = 50
 tran 1n 2560u 0 10u
+let edge = v(edge)[0]
 
 * held current at the last time point before each code's next edge, and at
 * the last one 10 us before that
@@ -19,8 +21,8 @@ let held_end = vector(32)
 let held_early = vector(32)
 let k = 0
 while k < 32
-  let last = mean(time le 80u * (k + 1) - 1n + 1p) * length(time) - 1
-  let early = mean(time le 80u * (k + 1) - 10u + 1p) * length(time) - 1
+  let last = mean(time le 80u * (k + 1) - edge + 1p) * length(time) - 1
+  let early = mean(time le 80u * (k + 1) - edge - 10u + 1p) * length(time) - 1
   let held_end[k] = i(vsense)[$&last]
   let held_early[k] = i(vsense)[$&early]
   let k = k + 1
