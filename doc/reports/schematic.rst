@@ -391,15 +391,11 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   the code steps to fresh operating points at every corner, but only
   without mismatch and only at those codes. Start-up from zero supplies is
   not simulated yet.
-- **Run time.** Every DC point of the SKY130 benches still needs gmin
-  stepping, and through the bridge a drop run at 5 mV steps took over 14
-  minutes of CPU, so the drop bench steps 50 mV. A charge or stress round
-  takes about 60 s to 75 s of one thread on SKY130 and about 120 s on
-  SG13G2 (tt, code 31, an idle machine). On 8 cores the spec checks of
-  stim_sg13g2 and stim_sky130 took 1718 s and 1182 s in the CI run of
-  commit 56423c8, and 981 s and 634 s in that of a6c42a6. The whole check
-  is budgeted at 45 minutes on 2 cores before layout, which these times
-  do not meet.
+- **Run time.** The drop bench is still a DC sweep, and every point of it
+  on SKY130 falls back to gmin stepping (46 s a run in the two-core CI run
+  of commit 09389e0), so it steps 50 mV. The dnl, charge and stress runs
+  and the check's run time are given in doc/reports/check_time.rst; the
+  two-core run took 51 minutes, over the 45 of the budget.
 - **Fixed offset of the net charge.** The net charge at code 1 is about
   -60 fC whatever the corner. Most of it comes from the 2 pF holding plates
   on EA and EB. With both plates taken out of a scratch copy of

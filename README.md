@@ -46,12 +46,11 @@ unreadable run folder or time file fails CI. doc/reports/check_time.rst
 holds the measured table against a budget per item. `make nodesets` writes
 the nodesets that the dnl, opcheck, fs and noise benches start their
 operating points from (benches/nodeset_code0.inc and nodeset_code31.inc),
-from fresh operating points of both kits at tt.
+from fresh operating points of both kits at tt, ss_cold and ff_cold.
 
-In the CI run of commit a6c42a6 on 8 cores, stim_sg13g2 took
-981 s and stim_sky130 634 s, most of it in the 200 dnl runs and the 25
-transient rounds per kit, and the whole run 1737 s. .ci/run bounds
-`make check` at 58 minutes.
+The two-core and the six-core runs of `bash .ci/run` on a clean clone of
+commit 09389e0, and their core-time tables, are given in
+doc/reports/check_time.rst. .ci/run bounds `make check` at 58 minutes.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
 that a reader sees them. `make cells` rewrites them, and the rebuilt check
