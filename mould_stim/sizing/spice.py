@@ -143,8 +143,8 @@ def run(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
 
-    # one thread a run, and the kit's model checks skipped: they take three
-    # quarters of a SKY130 deck's load and change no result
+    # one thread a run, as ngspice's own default takes more; the kit's model
+    # checks are skipped, as in the sign-off's start-up file
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
