@@ -11,8 +11,10 @@ IREF 0 iref {iref}
 * kit's HSPICE mode even with no change at all), and each point then falls
 * back to gmin stepping from scratch; the transient starts every code from
 * the last one's settled state instead. The edges take 1 ns on SG13G2, where
-* 1 to 12 runs in 200 stopped inside 10 ns edges on a time step too small at
-* IREF's node, and 1 us on SKY130, which takes a third fewer iterations.
+* a longer edge lets the step inside it grow until a Newton solve fails, and
+* no retry after a failed solve converges there (1 to 12 runs in 200 stopped
+* in 10 ns edges, doc/studies/retry_sg13g2.sp). They take 1 us on SKY130,
+* which takes a third fewer iterations.
 .param edge = {vddh > 4 ? 1u : 1n}
 VEDGE edge 0 {edge}
 VCODE code shift PWL(

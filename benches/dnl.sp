@@ -7,10 +7,10 @@
 set numdgt = 12
 * Backward Euler, as Gear of order 1: the trapezoidal rule rings at the long
 * steps of a hold and left the held current up to 7e-3 LSB off its operating
-* point. Only the settled currents are read, so a trtol of 50 lets the steps
-* grow faster.
+* point. Only the settled currents are read, so a trtol of 50 and a largest
+* step of 40 us, half a code, let the steps grow faster.
 option method = gear maxord = 1 trtol = 50
-tran 1n 2560u 0 10u
+tran 1n 2560u 0 40u
 let edge = v(edge)[0]
 
 * held current at the last time point before each code's next edge, and at

@@ -7,7 +7,7 @@
 set numdgt = 12
 * the dnl bench's integration and steps
 option method = gear maxord = 1 trtol = 50
-tran 1n 2560u 0 10u
+tran 1n 2560u 0 40u
 let edge = v(edge)[0]
 
 * held current at the last time point before each code's next edge
