@@ -49,71 +49,91 @@ more than one process at a time.
 =========
 
 The core-time tables of two runs of ``bash .ci/run`` on clean clones of
-commit 09389e0 with an empty HOME are given in the following table: one
-held to two cores (``taskset -c 0,1``), and one on the other six cores of
-the same machine, started ten minutes later. The sign-off rows are
-core-minutes summed over the run folders, the make rows minutes of wall
-time, and the budget is that of section 1.
+commit 5712f2b with an empty HOME are given in the following table: one
+held to two cores (``taskset -c 0,1``) with nothing else running, and one
+on all eight cores of the same machine. The sign-off rows are core-minutes
+summed over the run folders, the make rows minutes of wall time, and the
+budget is that of section 1.
 
 =================================  ======  =======  =======  ======
-Item                               Runs    2 cores  6 cores  Budget
+Item                               Runs    2 cores  8 cores  Budget
 =================================  ======  =======  =======  ======
-stim_sg13g2 dnl                    200     41.09    40.50    16
-stim_sky130 dnl                    200     14.80    17.66    12
-stim_sg13g2 charge, stress         25      13.07    14.51    12
-stim_sky130 charge, stress         25      6.11     7.11     8
-fs, both kits                      410     10.93    11.54    6
-unit, drop, noise, both kits       120     5.56     5.76     4
-opcheck, both kits (signoff sim)   10      1.68     1.62
-make test                                  9.58     6.10     8
-make rtl-test, proofs                      1.83     0.59     1
-make kit-lvs                               1.00     0.29     2
-make analysis                              2.59     2.13     8
-total of the table                 990     108.24   107.82   79
+stim_sg13g2 dnl                    200     16.36    18.27    16
+stim_sky130 dnl                    200     7.30     7.35     12
+stim_sg13g2 charge, stress         25      6.48     6.77     12
+stim_sky130 charge, stress         25      2.89     3.09     8
+fs, both kits                      410     6.00     5.95     6
+unit, drop, noise, both kits       120     2.86     2.92     4
+opcheck, both kits (signoff sim)   10      0.77     0.73
+make test                                  2.71     2.79     8
+make rtl-test, proofs                      0.27     0.31     1
+make kit-lvs                               0.60     0.16     2
+make analysis                              1.16     0.93     8
+total of the table                 990     47.41    49.26    79
 =================================  ======  =======  =======  ======
 
-The two-core run ended green in 3074 s (51.2 minutes), with
-stim_sg13g2's sign-off at 1852 s and stim_sky130's at 932 s; the six-core
-run ended green in 1204 s. The dnl rows of both runs agree with the record
-of the DC sweep within 4.4e-5 LSB (SG13G2, inl_max_lsb at ss_cold sample
-17) and 1.1e-8 LSB (SKY130), and the opcheck bench holds the held currents
-to fresh operating points and to the fs runs within 1.5e-5 LSB on SG13G2
-and 6.2e-7 LSB on SKY130.
+The two-core run ended green in 1418 s (23.6 minutes), with
+stim_sg13g2's sign-off at 816 s and stim_sky130's at 467 s, and the
+eight-core run in 437 s. In both, the dnl rows agree with the record of the
+DC sweep within 4.4e-5 LSB (SG13G2, inl_max_lsb at ss_cold sample 17) and
+1.8e-6 LSB (SKY130, dnl_min_lsb at ss_hot sample 39), and the opcheck bench
+holds the held currents to fresh operating points and to the fs runs
+within 1.5e-5 LSB on SG13G2 and 9.5e-7 LSB on SKY130.
+
+The two-core run of commit 09389e0, on another machine and beside a
+six-core run of the same commit, took 3074 s (51.2 minutes), with 41.09
+core-minutes of SG13G2 dnl runs and 9.58 minutes of tests. The two
+machines differ by about a factor of two for the same work: a two-core run
+of commit e0392c6 on this machine, beside scratch runs on other cores,
+ended after its sign-off runs in 1300 s, with 16.78 core-minutes of SG13G2
+dnl runs summed the same way (its lock check failed, as the lock had gained
+a row, so make analysis did not run).
 
 One dnl run, the deck of tt sample 1 alone on one idle core twice each,
-took the following user time of ngspice: 15.0 s and 17.5 s with the DC
-sweep of commit 9d894b2 against 7.7 s and 10.1 s with the code steps on
-SG13G2, and 14.2 s and 17.8 s against 3.9 s and 4.2 s on SKY130. A charge
-or stress run took 3.2 to 4.0 times less than before on both kits, with
-the clock stepped on one breakpoint a cycle (doc/reports/schematic.rst,
+took the following user time of ngspice on this machine: 7.33 s and 7.44 s
+with the DC sweep of commit 9d894b2 against 3.68 s and 3.70 s with the code
+steps on SG13G2, and 7.28 s and 7.15 s against 1.72 s and 1.66 s on SKY130.
+Reading the SG13G2 deck and its models alone takes 0.6 s. A charge or
+stress run took 3.2 to 4.0 times less than before on both kits, with the
+clock stepped on one breakpoint a cycle (doc/reports/schematic.rst,
 section 2).
 
 4 Misses and weaknesses
 =======================
 
-- **Two-core run over its budget.** The two-core run took 51.2 minutes,
-  over the 45 of the budget, though inside the 58 that .ci/run allows
-  ``make check``. The SG13G2 dnl runs alone take 41 core-minutes of the 108,
-  against a budget of 16.
-- **dnl run at half, not a quarter, on SG13G2.** On SKY130 a dnl run
-  costs about a quarter of the DC sweep's (3.9 s against 14.2 s, tt sample
-  1); on SG13G2 about half (7.7 s against 15.0 s). The transient's time
-  points are bound by the growth of the time step after each edge, at most
-  doubling a step, from well under 1 ns to the 10 us maximum, and SG13G2's
-  slower edges (10 ns and more) stopped runs on a time step too small at
-  IREF's node (doc/reports/schematic.rst, section 5). A maximum step of 40
-  us with a trtol of 200 took 11 % fewer iterations on the 13 SG13G2 runs
-  that had stopped, and is not in use because it was not tried on all 400.
+- **Budget met on one machine only.** The two-core run took 23.6 minutes
+  here against a budget of 45, but the same work took 51.2 minutes on the
+  machine of the run of commit 09389e0, and the largest step of 40 us
+  saves about a tenth of the dnl iterations only. On a machine as slow as
+  that one the check would still be near or over 45 minutes. The SG13G2
+  dnl runs, at 16.4 core-minutes, are still over their budget of 16.
+- **dnl run at half, not a quarter, on SG13G2.** On SKY130 a dnl run costs
+  23 % of the DC sweep's (1.7 s against 7.2 s, tt sample 1); on SG13G2
+  50 % (3.7 s against 7.4 s). A quarter leaves 1.25 s for the transient
+  after the 0.6 s read of the deck, about 10 time points a code against 25.
+  After each 1 ns edge the step grows from about 0.06 ns and at most
+  doubles at each time point, so 20 of a code's 25 points lie on that
+  growth. Four ways round it were tried on the tt run of sample 1
+  (doc/reports/schematic.rst, section 2): slower edges (10 ns to 10 us),
+  which stop runs because on SG13G2 no retry after a failed Newton solve
+  converges; the code stepped at one breakpoint a code, which stopped or
+  took 983 time points against 946; a fresh operating point at each code
+  from the nodesets, which fell back to gmin stepping and took 24861
+  iterations against 2563; and the largest step of 40 us, in use, which
+  took 10 % fewer iterations on SG13G2 and 12 % fewer on SKY130 (20 runs a
+  kit).
 - **Whole-code DC sweep not mended.** The causes of the DC sweep's gmin
   stepping were found (doc/reports/schematic.rst, section 2), but neither
   is mended in the circuit, so the bench no longer uses a DC sweep. The
   SKY130 drop bench is still a DC sweep, with gmin stepping at every point
-  (46 s a run).
+  (24 s a run in the two-core run above).
 - **Wall time taken as core time.** Each run's wall time is counted as one
   core, which holds only while no more processes than cores run. The
-  SG13G2 dnl runs took 12.3 s each in both CI runs, against 7.7 s to 10.1 s
-  alone, and the tests ran beside the first sign-off runs.
+  SG13G2 dnl runs took 4.9 s each in the two-core run, against 3.7 s alone,
+  and the tests ran beside the first sign-off runs.
 - **Make items as wall time.** The tests, the kit's LVS deck and make
   analysis run more than one process at a time, and their rows give wall
   time, so the total of the table is neither the core time nor the wall
   time of the run.
+- **Tests that run ngspice.** ``make test`` was not made shorter. It took
+  2.7 minutes of wall time in the two-core run, beside the sign-off runs.

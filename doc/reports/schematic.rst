@@ -176,13 +176,38 @@ on scratch copies of the tt decks:
   ideal 0.5 uA step into X, converges. itl2 = 1000 did not help.
 
 The transient integrates by backward Euler (Gear of order 1) with a trtol
-of 50. The trapezoidal rule rings at the long steps of a hold and left the
-held current up to 7e-3 LSB off the operating point on SG13G2 (1e-3 LSB
-with reltol 1e-5). With 10 ns edges 1 of 200 SG13G2 runs (Gear of order 2)
-and 12 of 200 (backward Euler) stopped inside an edge on a time step too
-small at IREF's node; with 1 ns edges the 13 runs that had stopped passed.
-SKY130 shows no such stop, and its 1 us edges take about a third fewer
-iterations than 1 ns ones (tt, 1794 against 2587).
+of 50 and a largest step of 40 us. The trapezoidal rule rings at the long
+steps of a hold and left the held current up to 7e-3 LSB off the operating
+point on SG13G2 (1e-3 LSB with reltol 1e-5). With 10 ns edges 1 of 200
+SG13G2 runs (Gear of order 2) and 12 of 200 (backward Euler) stopped inside
+an edge on a time step too small at IREF's node; with 1 ns edges the 13
+runs that had stopped passed. SKY130 shows no such stop, and its 1 us edges
+take about a third fewer iterations than 1 ns ones (tt, 1794 against 2587).
+
+Such a stop follows the first Newton solve of the transient that fails.
+ngspice then retries a shorter step from the failed solve's last iterate,
+not from the last accepted point, and the kit's PSP devices, which ngspice
+loads through OSDI, are evaluated at that iterate, where ngspice's own
+device models predict their voltages from the accepted points instead
+(read in the public source of ngspice's transient and OSDI load routines).
+No retry then converges, down to steps of 1e-17 s. The study deck
+doc/studies/retry_sg13g2.sp shows it on the whole core at tt: the code is
+stepped 1 ps before a breakpoint, so that the solve on the breakpoint takes
+a whole code, and the run stops at 70.49 us although every retry after the
+point accepted there still lies at code 0. A longer edge lets the step
+inside it grow until a solve fails. With edges of 1 us or 2 us every
+SG13G2 run tried stopped in its first or second edge, and with the code
+stepped at one breakpoint a code, reached from breakpoints 1 us, 100 ns or
+10 ns before it, the tt run of sample 1 stopped at its first step, stopped
+at its seventh, or passed with 983 time points against 946 for the 1 ns
+edges (10 us largest step). The 1 ns edges keep every solve from failing.
+After each edge the step grows again from about 0.06 ns, at most doubling
+from one time point to the next, and 20 of the 25 time points of a code
+lie on that growth, which reaches about 30 us before the next edge.
+The largest step of 40 us took 10 % fewer iterations than 10 us on
+SG13G2 and 12 % fewer on SKY130 (20 runs a kit, the first four samples
+at each corner), and moved no figure of the 400 runs by more than
+4.4e-5 LSB from the record of the DC sweep.
 The bench prints settle_lsb,
 the largest change of a held current over the last 10 us or more of its
 code. The transient's first operating point starts from the nodesets of
@@ -392,10 +417,11 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
   without mismatch and only at those codes. Start-up from zero supplies is
   not simulated yet.
 - **Run time.** The drop bench is still a DC sweep, and every point of it
-  on SKY130 falls back to gmin stepping (46 s a run in the two-core CI run
-  of commit 09389e0), so it steps 50 mV. The dnl, charge and stress runs
-  and the check's run time are given in doc/reports/check_time.rst; the
-  two-core run took 51 minutes, over the 45 of the budget.
+  on SKY130 falls back to gmin stepping (24 s a run in the two-core run of
+  commit 5712f2b), so it steps 50 mV. The dnl, charge and stress runs and
+  the check's run time are given in doc/reports/check_time.rst. The
+  two-core run took 23.6 minutes there, within the 45 of the budget, but
+  51 minutes on the slower machine of the run of commit 09389e0.
 - **Fixed offset of the net charge.** The net charge at code 1 is about
   -60 fC whatever the corner. Most of it comes from the 2 pF holding plates
   on EA and EB. With both plates taken out of a scratch copy of
@@ -408,12 +434,16 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 - **Weak-unit fault.** It patches the DAC array and reruns the dnl bench
   (200 runs a kit), and comes with the array's layout. It is listed in
   signoff/pending.
-- **Slow code edges on SG13G2.** With code edges of 2 us or 10 us, each of
-  13 SG13G2 dnl runs tried stopped on a time step too small at IREF's node
-  while a unit was half switched; with 10 ns edges 1 run in 200 (Gear of
-  order 2) or 12 in 200 (backward Euler) did, and with 1 ns edges none of
+- **Failed Newton solves on SG13G2.** With code edges of 2 us or 10 us, each
+  of 13 SG13G2 dnl runs tried stopped on a time step too small at IREF's
+  node while a unit was half switched; with 10 ns edges 1 run in 200 (Gear
+  of order 2) or 12 in 200 (backward Euler) did, and with 1 ns edges none of
   the 400 runs of ``signoff sim ... dnl --samples 40`` on both kits. The
-  cause was not found. The loops of the core have no stability study yet.
+  cause is ngspice's retry after a failed solve (section 2), which none of
+  the options tried changed (itl4, gmin, rshunt, reltol, chgtol, pivtol,
+  pivrel, the KLU solver, the trapezoidal rule), so one failed solve stops
+  any SG13G2 transient, the charge, stress and opcheck runs too. Such a run
+  fails rather than passes. The loops of the core have no stability study yet.
 - **Corners told apart by VDDH.** The nodeset files choose each node's
   value by VDDH, which differs between the kits and their process corners
   but not between the hot and cold corners. A node of one kit only is set

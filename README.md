@@ -48,8 +48,8 @@ the nodesets that the dnl, opcheck, fs and noise benches start their
 operating points from (benches/nodeset_code0.inc and nodeset_code31.inc),
 from fresh operating points of both kits at tt, ss_cold and ff_cold.
 
-The two-core and the six-core runs of `bash .ci/run` on a clean clone of
-commit 09389e0, and their core-time tables, are given in
+The two-core and the eight-core runs of `bash .ci/run` on a clean clone
+of commit 5712f2b, and their core-time tables, are given in
 doc/reports/check_time.rst. .ci/run bounds `make check` at 58 minutes.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
