@@ -80,14 +80,15 @@ DC sweep within 4.4e-5 LSB (SG13G2, inl_max_lsb at ss_cold sample 17) and
 holds the held currents to fresh operating points and to the fs runs
 within 1.5e-5 LSB on SG13G2 and 9.5e-7 LSB on SKY130.
 
-The two-core run of commit 09389e0, on another machine and beside a
-six-core run of the same commit, took 3074 s (51.2 minutes), with 41.09
-core-minutes of SG13G2 dnl runs and 9.58 minutes of tests. The two
-machines differ by about a factor of two for the same work: a two-core run
-of commit e0392c6 on this machine, beside scratch runs on other cores,
-ended after its sign-off runs in 1300 s, with 16.78 core-minutes of SG13G2
-dnl runs summed the same way (its lock check failed, as the lock had gained
-a row, so make analysis did not run).
+The two-core run of commit 09389e0, made earlier on another machine beside
+a six-core run of the same commit, took 3074 s (51.2 minutes), with 41.09
+core-minutes of SG13G2 dnl runs and 9.58 minutes of tests. That machine
+took about twice as long for the same work. The SG13G2 DC sweep of tt
+sample 1 took 15.0 s and 17.5 s of user time there and 7.33 s and 7.44 s
+here, and a two-core run of commit e0392c6 here, beside scratch runs on
+other cores, ended after its sign-off runs in 1300 s, with 16.78
+core-minutes of SG13G2 dnl runs summed the same way (its lock check failed,
+as the lock had gained a row, so make analysis did not run).
 
 One dnl run, the deck of tt sample 1 alone on one idle core twice each,
 took the following user time of ngspice on this machine: 7.33 s and 7.44 s
