@@ -191,23 +191,27 @@ loads through OSDI, are evaluated at that iterate, where ngspice's own
 device models predict their voltages from the accepted points instead
 (read in the public source of ngspice's transient and OSDI load routines).
 No retry then converges, down to steps of 1e-17 s. The study deck
-doc/studies/retry_sg13g2.sp shows it on the whole core at tt: the code is
+doc/studies/retry_sg13g2.sp shows it on the whole core at tt. The code is
 stepped 1 ps before a breakpoint, so that the solve on the breakpoint takes
 a whole code, and the run stops at 70.49 us although every retry after the
 point accepted there still lies at code 0. A longer edge lets the step
-inside it grow until a solve fails. With edges of 1 us or 2 us every
-SG13G2 run tried stopped in its first or second edge, and with the code
+inside it grow until a solve fails. On scratch copies of the SG13G2 tt
+decks, with edges of 1 us or 2 us every run tried stopped in its first or
+second edge (as had 13 runs tried before with edges of 2 us or 10 us,
+each while a unit was half switched), and with the code
 stepped at one breakpoint a code, reached from breakpoints 1 us, 100 ns or
 10 ns before it, the tt run of sample 1 stopped at its first step, stopped
 at its seventh, or passed with 983 time points against 946 for the 1 ns
-edges (10 us largest step). The 1 ns edges keep every solve from failing.
+edges (10 us largest step). With the 1 ns edges no SG13G2 run stopped in
+either CI run of commit 5712f2b (200 dnl runs each).
 After each edge the step grows again from about 0.06 ns, at most doubling
 from one time point to the next, and 20 of the 25 time points of a code
 lie on that growth, which reaches about 30 us before the next edge.
 The largest step of 40 us took 10 % fewer iterations than 10 us on
-SG13G2 and 12 % fewer on SKY130 (20 runs a kit, the first four samples
-at each corner), and moved no figure of the 400 runs by more than
-4.4e-5 LSB from the record of the DC sweep.
+SG13G2 and 12 % fewer on SKY130 (scratch copies of 20 runs a kit, the
+first four samples at each corner), and in the CI runs of commit 5712f2b
+moved no figure of the 400 runs by more than 4.4e-5 LSB from the record of
+the DC sweep.
 The bench prints settle_lsb,
 the largest change of a held current over the last 10 us or more of its
 code. The transient's first operating point starts from the nodesets of
@@ -434,16 +438,13 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 - **Weak-unit fault.** It patches the DAC array and reruns the dnl bench
   (200 runs a kit), and comes with the array's layout. It is listed in
   signoff/pending.
-- **Failed Newton solves on SG13G2.** With code edges of 2 us or 10 us, each
-  of 13 SG13G2 dnl runs tried stopped on a time step too small at IREF's
-  node while a unit was half switched; with 10 ns edges 1 run in 200 (Gear
-  of order 2) or 12 in 200 (backward Euler) did, and with 1 ns edges none of
-  the 400 runs of ``signoff sim ... dnl --samples 40`` on both kits. The
-  cause is ngspice's retry after a failed solve (section 2), which none of
-  the options tried changed (itl4, gmin, rshunt, reltol, chgtol, pivtol,
-  pivrel, the KLU solver, the trapezoidal rule), so one failed solve stops
-  any SG13G2 transient, the charge, stress and opcheck runs too. Such a run
-  fails rather than passes. The loops of the core have no stability study yet.
+- **Failed Newton solves on SG13G2.** ngspice's retry after a failed solve
+  converged in no SG13G2 run seen (section 2), and none of the options tried
+  changed that (itl4, gmin, rshunt, reltol, chgtol, pivtol, pivrel, the
+  KLU solver, the trapezoidal rule). One failed solve therefore stops any
+  SG13G2 transient, the charge, stress and opcheck runs too, and such a run
+  fails rather than passes. What makes the first solve fail inside a slow
+  edge was not traced. The loops of the core have no stability study yet.
 - **Corners told apart by VDDH.** The nodeset files choose each node's
   value by VDDH, which differs between the kits and their process corners
   but not between the hot and cold corners. A node of one kit only is set
