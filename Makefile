@@ -133,8 +133,9 @@ signoff: all rtl kit-lvs
 # points at every corner, every noise contribution and the
 # bottom switch's thermal noise, and the charge of every round with the
 # code-1 round at tt rerun at reltol 1e-6 and half the maximum step, both
-# kits at once, every built array's group centroids and guard ring, and the
-# mirror's ratio error and the pair's offset sigma against hand values
+# kits at once, every built array's group centroids and guard ring, the
+# shields of every cell with a shielded net, and the mirror's ratio error and
+# the pair's offset sigma against hand values
 analysis: $(READY)
 	@$(START); ( \
 	    for kit in $(KITS); do \
@@ -148,6 +149,7 @@ analysis: $(READY)
 	        $(PYTHON) -m mould_stim.analysis opcheck stim_$$kit || exit 1; \
 	        $(PYTHON) -m mould_stim.analysis noise stim_$$kit --runs 5 || exit 1; \
 	        $(PYTHON) -m mould_stim.analysis arrays $$kit || exit 1; \
+	        $(PYTHON) -m mould_stim.analysis shield $$kit || exit 1; \
 	        rm -rf build/signoff/prims_$$kit.sim.mirror_slope; \
 	        signoff sim signoff/prims_$$kit.toml mirror_slope --corner tt --schematic \
 	            --samples 0 > build/prims_$$kit.mirror_slope.sim.txt 2>&1; \

@@ -329,7 +329,7 @@ more cases. They are listed in the following table.
 
 The primitive configurations prims_sky130 and prims_sg13g2 sign off one cell
 per device of design/KIT/sweep.toml, routed to labelled tracks by the
-library's channel router. The sweep covers all four MOS kinds of each kit,
+library's grid router (doc/reports/route.rst). The sweep covers all four MOS kinds of each kit,
 the HV ones included, at the minimum size, a long size, the core's sizes
 (the mirror unit split into fingers, the bridge switches) and two or more
 finger counts; on SG13G2 it holds the kit's PCells and the own drawn

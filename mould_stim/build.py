@@ -8,9 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kits, netlist, sizes
+from . import kits, netlist, route, sizes
 from .arrays import primitives, unit
-from .blocks import dac, sweep
+from .blocks import dac, routing, sweep
 
 BLOCKS = {**dac.CELLS}
 
@@ -31,8 +31,9 @@ def layouts(kit, folder, cells=None):
     parts = sizes.load(kit)
     devices = sweep.parts(kit)
     written = []
-    for name in cells or [*BLOCKS, *devices, *unit.CELLS, *primitives.CELLS]:
+    for name in cells or [*BLOCKS, *devices, *unit.CELLS, *primitives.CELLS, *routing.CELLS]:
         layout = new_layout(kit)
+        route.taken()
         found = None
         if name in BLOCKS:
             top = BLOCKS[name](layout, kit, parts)
@@ -40,6 +41,8 @@ def layouts(kit, folder, cells=None):
             top, found = unit.library_cell(layout, kit, name)
         elif name in primitives.CELLS:
             top, found = primitives.library_cell(layout, kit, name)
+        elif name in routing.CELLS:
+            top = routing.CELLS[name](layout, kit)
         else:
             top = sweep.device_cell(layout, kit, name, *devices[name])
         options = db.SaveLayoutOptions()
@@ -52,6 +55,13 @@ def layouts(kit, folder, cells=None):
         # group map of an array, read by the centroid and ring checks
         if found:
             written.append(unit.write_map(found, folder / f"{name}.map.json"))
+
+        # routed net list, read by the shield check
+        routers = [router for router in route.taken() if router.cell.name == name]
+        if len(routers) > 1:
+            raise route.RouteError(f"{name}: routed {len(routers)} times")
+        if routers:
+            written.append(routers[0].write(folder / f"{name}.route.json"))
     return written
 
 
@@ -72,11 +82,11 @@ def main(argv=None):
             print(f"wrote {path}")
     if args.spice:
         for path in netlist.write(kit, args.spice, sweep.parts(kit), unit.CELLS,
-                                  primitives.CELLS):
+                                  primitives.CELLS, routing.CELLS):
             print(f"wrote {path}")
     if args.cdl:
         for path in netlist.write_cdl(kit, args.cdl, sweep.parts(kit), unit.CELLS,
-                                      primitives.CELLS):
+                                      primitives.CELLS, routing.CELLS):
             print(f"wrote {path}")
     return 0
 

@@ -67,7 +67,7 @@ def wiring(layout, kit, top, found, role, size):
     flat.copy_tree(top)
     flat.flatten(True)
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
-    chain = (stack.device, stack.lower, stack.stub, stack.upper, stack.track)
+    chain = (stack.device, stack.lower, stack.vertical, stack.upper, stack.horizontal)
     layers = {}
     for name in chain:
         layers[name] = extraction.make_layer(layout.layer(*kit.layer(name)), name)
@@ -98,8 +98,8 @@ def wiring(layout, kit, top, found, role, size):
         units.append((group, nets))
 
     # port labels
-    label = layout.layer(*kit.layer(kit.labels[stack.track]))
-    ports = {shape.text.string: net_at(stack.track, db.Point(shape.text.x, shape.text.y))
+    label = layout.layer(*kit.layer(kit.labels[stack.horizontal]))
+    ports = {shape.text.string: net_at(stack.horizontal, db.Point(shape.text.x, shape.text.y))
              for shape in top.shapes(label).each() if shape.is_text()}
     return Wiring(units, ports, extraction, layers)
 
@@ -194,7 +194,7 @@ MIRRORED = {"a": {"d": "IN",  "g": "IN", "s": "S"},
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_net_below_and_above_joined_at_the_side(kit_name):
+def test_net_below_and_above_joined(kit_name):
     kit = kits.get(kit_name)
     layout = build.new_layout(kit)
     top, found = unit.array(layout, kit, "arr_nets", "nfet_lv", unit.UNIT,
@@ -208,16 +208,6 @@ def test_net_below_and_above_joined_at_the_side(kit_name):
         assert nets["d"] == drawn.ports["IN" if group == "a" else "OUT"]
     assert len(set(drawn.ports.values())) == 4
 
-    # IN's join: a stub left of every unit, taller than a unit
-    stack = Stack(kit)
-    netlist_top = drawn.extraction.netlist().circuit_by_name("arr_nets_flat")
-    net = netlist_top.net_by_cluster_id(drawn.ports["IN"])
-    shapes = drawn.extraction.shapes_of_net(net, drawn.layers[stack.stub], True)
-    boxes = [db.Box(*entry["box"]) for entry in found["units"]]
-    left = min(box.left for box in boxes)
-    tallest = max(box.height() for box in boxes)
-    assert any(polygon.bbox().right < left and polygon.bbox().height() > tallest
-               for polygon in shapes.each())
 
 
 def test_default_nets_are_the_group_ports():

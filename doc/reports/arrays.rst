@@ -38,10 +38,12 @@ returns an off-centre grid.
 
 The array places the unit device (devices/mos.py; the PCell on SG13G2) on
 the pattern's grid inside one extra row and column of dummies on every side,
-all in one orientation. Each row gets a channel below for B and for D and S
-of each group in the row, and one above for B and G; nets spanning rows are
-joined on the left (D, S, B) and right (G), and the B join runs on into the
-guard ring. Every dummy's D, G, S and B and every unit's B are on B. Each
+all in one orientation. The rows stand apart by one routing pitch more than
+the nets of a row's drains, sources and B and of the next row's gates and
+B, and the grid router (doc/reports/route.rst) routes every terminal, the
+drains, sources and bodies leaving below and the gates above, inside the
+guard ring, with B also reaching the ring's bottom side. Every dummy's D,
+G, S and B and every unit's B are on B. Each
 group g has the ports Dg, Gg and Sg, and the cell B. The build writes the
 cell's group map, build/KIT/gds/CELL.map.json, with each unit's box and
 group (dummies as dummy).
@@ -83,8 +85,7 @@ and says so in its title line.
 
 mould_stim/arrays/primitives.py builds the two matched primitives on the
 array. The array takes a net map that puts each group's drain, gate and
-source on a named net, one track per net in each channel; a net with pins
-both below and above a row is joined at a side column. The cells, the same
+source on a named net, and the router joins each net's terminals. The cells, the same
 on both kits, are listed in the following table.
 
 ====================  ===========  ============================  ==========  ============
@@ -181,14 +182,14 @@ open ring in either order of the cells.
   latch-up reach over a large inner box is not ensured.
 - **Arrays.** Only one-finger units are in the library; HV pairs, a pfet_lv
   four-group array and a padded 1:1 array passed drc, lvs and pex in a
-  scratch run, and nf > 1 units were not tried. Every row takes the fullest
-  channel's height.
+  scratch run, and nf > 1 units were not tried. Every row gap is set by the
+  fullest row.
 - **SG13G2 CDL without dummies.** The kit's deck notices a dummy only when it
   is wired wrong and shows up as an extra device.
 - **Mirror and pair.** The mirror row is met almost trivially: with both
   drains at one voltage and no source or wiring resistance in the extracted
   netlist, the only error left is numerical. The pair's routing is not
-  symmetric (every side join on one side), and only gate-area centroids are
+  symmetric, as the router takes each net's cheapest path, and only gate-area centroids are
   matched. The Pelgrom coefficient is fitted at l = 16 um and applied at
   l = 2 um, which may explain part of the SG13G2 ratio of 1.25, and a
   40-sample sigma carries about 11 % of spread of its own. The pair's tail

@@ -8,8 +8,8 @@ Primitive MOS devices, both kits
 The layout library draws every MOS kind that the core uses on both kits.
 Each device is one cell with its body tie on the left, its gate strap above
 and, for more than one finger, a drain strap below and a source strap over
-the diffusion, so that the channel router reaches the four terminals the
-same way on every kind. The generators are listed in the following table.
+the diffusion, so that the router reaches the four terminals the same way
+on every kind. The generators are listed in the following table.
 
 ==============  ==================  ===========================================
 Kit             Kinds               Generator
@@ -128,7 +128,8 @@ only by rounding.
   it. The own drawing copies the router's pad and via sizes to keep its
   clearances, and leaves out HeatTrans, which neither LVS reads.
 - **PCell wrapper with narrow fingers.** With nf > 1 and fingers of about
-  0.43 um or less, the router's drain and gate stubs come within 0.155 um of
-  the PCell cell's Metal2 source strap (0.21 um rule), read from the
-  geometry of 0.6/0.13 x2, 0.8/0.13 x2 and 1.2/0.13 x3. No sweep cell is that
-  narrow; the own drawing keeps the clearance.
+  0.43 um or less, the drain stub comes within 0.155 um of the PCell cell's
+  Metal2 source strap (0.21 um rule), as in 0.6/0.13 x2, 0.8/0.13 x2 and
+  1.2/0.13 x3. The grid router refuses such a cell with an error naming the
+  stub and the strap, and tests/test_route.py holds the 0.6/0.13 x2 case. No
+  sweep cell is that narrow; the own drawing keeps the clearance.

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import (AnalysisError, centroid, charge, linearity, noise, opcheck, primitives, ring,
-               stress)
+               shield, stress)
 
 # corners x samples, corners, and corners x codes 1 and 31
 RUNS = {"dnl": 5 * 40, "noise": 5, "charge": 5 * 2}
@@ -137,6 +137,35 @@ def check_arrays(root, kit):
           f"one closed ring each")
 
 
+def check_shield(root, kit):
+    """Shield check of every built cell whose route file holds a shielded net."""
+    folder = Path(root) / "build" / kit / "gds"
+    checked, failed = 0, []
+    for path in sorted(folder.glob("*.route.json")):
+        cell = path.name.removesuffix(".route.json")
+        try:
+            route = shield.read_route(path)
+            if not route.shielded():
+                continue
+            if route.cell != cell or route.kit.name != kit:
+                raise AnalysisError(f"{path}: names cell {route.cell} of kit {route.kit.name}, "
+                                    f"not {cell} of {kit}")
+            found = shield.check(folder / f"{cell}.gds", path)
+        except AnalysisError as error:
+            failed.append(str(error))
+            continue
+        checked += 1
+        print(f"{kit} {cell}: {found['sides']} sides of {found['segments']} segments of "
+              f"{found['nets']} shielded net(s) covered one pitch away and tied at both ends")
+    if failed:
+        raise AnalysisError(f"{len(failed)} route file(s) of {kit} fail the shield check: "
+                            + "; ".join(failed))
+    if not checked:
+        raise AnalysisError(f"{folder}: no route file with a shielded net")
+    print(f"shield {kit}: {checked} cell(s), every shielded segment with a shield wire one "
+          f"pitch away on both sides, tied at both ends")
+
+
 def check_primitives(root, kit):
     """The mirror's error against its gds, and the pair's offset sigma against Pelgrom."""
     name = f"prims_{kit}"
@@ -176,6 +205,9 @@ def main(argv=None):
     sub = checks.add_parser("arrays", help="centroid and ring checks of the built arrays")
     sub.add_argument("kit", help="sky130 or sg13g2")
     sub.add_argument("--root", default=".", help="project folder holding build/KIT/gds")
+    sub = checks.add_parser("shield", help="shield wires beside the built shielded nets")
+    sub.add_argument("kit", help="sky130 or sg13g2")
+    sub.add_argument("--root", default=".", help="project folder holding build/KIT/gds")
     sub = checks.add_parser("primitives", help="mirror and pair benches against hand figures")
     sub.add_argument("kit", help="sky130 or sg13g2")
     sub.add_argument("--root", default=".", help="project folder holding build/signoff")
@@ -200,6 +232,9 @@ def main(argv=None):
             return 0
         if args.check == "arrays":
             check_arrays(args.root, args.kit)
+            return 0
+        if args.check == "shield":
+            check_shield(args.root, args.kit)
             return 0
         if args.check == "primitives":
             check_primitives(args.root, args.kit)

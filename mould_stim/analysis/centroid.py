@@ -2,7 +2,6 @@
 # analysis/centroid.py    gate-area centroids of a drawn unit array
 # ----------------------------------------------------------------------------
 
-import json
 from dataclasses import dataclass
 from fractions import Fraction
 from numbers import Integral
@@ -11,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kits
-from . import AnalysisError
+from . import AnalysisError, read_json
 
 DUMMY = "dummy"                 # group of a dummy unit in the map
 LIMIT = 1                       # dbu, in x and in y
@@ -45,12 +44,7 @@ class Result:
 def read_map(path):
     """Cell, kit and unit boxes of a group map, every field checked."""
     path = Path(path)
-    try:
-        found = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise AnalysisError(f"no group map {path}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise AnalysisError(f"{path}: not a JSON group map ({error})") from None
+    found = read_json(path, "group map")
 
     if not isinstance(found, dict) or set(found) != {"cell", "kit", "units"}:
         raise AnalysisError(f"{path}: a group map holds exactly cell, kit and units")

@@ -13,10 +13,9 @@ import klayout.db as db
 from .. import kits
 from ..analysis.centroid import GATES, moments
 from ..blocks import Placed
-from ..blocks.dac import label_ports
 from ..devices.guard import guard_ring
 from ..devices.mos import mos
-from ..route import Router
+from ..route import Router, region
 from . import centroid
 
 DUMMY = "dummy"                 # group of a dummy unit in the map
@@ -203,11 +202,12 @@ def array(layout, kit, name, role, size, groups, nets=None, ports=None):
     cell = layout.create_cell(name)
     router = Router(layout, cell, kit)
     stack = router.stack
+    pitch = stack.pitch * kit.dbu
     box = device.cell.bbox()
     to = kit.to_dbu
     pitch_x = box.width() + to(kit.rule("row.gap"))
 
-    # nets of each row's channels, one track a net
+    # nets of each row's sides, for the room between rows
     def net(terminal, label):
         return BODY if label == centroid.DUMMY else nets[names[label]][terminal]
 
@@ -217,90 +217,52 @@ def array(layout, kit, name, role, size, groups, nets=None, ports=None):
         below.append(once([BODY] + [net(terminal, label) for label in found
                                     for terminal in "ds"]))
         above.append(once([BODY] + [net("g", label) for label in found]))
-
-    # row pitch from the fullest channels
-    # Stub ends overhang their track where the via's end enclosure exceeds
-    # the track's, so facing channels keep the stub space past that.
-    overhang = max(0.0, stack.upper_size / 2 + kit.rule(f"{stack.upper}.enc_below_end")
-                   - stack.track_width / 2)
-    between = kit.snap_up(max(stack.track_space, stack.stub_space + 2 * overhang))
     channels = max(map(len, below)) + max(map(len, above))
     height = box.height() * kit.dbu
-    pitch_y = to(height + channels * stack.pitch + between)
+    pitch_y = to(height + (channels + 1) * pitch)
 
     # placement
-    placed = []
     units = []
     around = centred(layout, kit, device.cell)
     for row, line in enumerate(grid):
         for column, label in enumerate(line):
             shift = db.Vector(column * pitch_x - box.left, row * pitch_y - box.bottom)
             cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(shift)))
-            placed.append((row, label, Placed(device, shift)))
-            unit = around.moved(shift)
-            units.append({"group": DUMMY if label == centroid.DUMMY else names[label],
-                          "box": [unit.left, unit.bottom, unit.right, unit.top]})
-
-    # join columns beside the array
-    # A net with pins below and above the rows joins on the left with the
-    # drains and sources, so B stays outermost there for its tie.
-    channels_of = {}
-    for channel in below + above:
-        for item in channel:
-            channels_of[item] = channels_of.get(item, 0) + 1
-    lower = {item for channel in below for item in channel}
-    spanning = [item for item in net_order(nets)
-                if item != BODY and channels_of.get(item, 0) > 1]
-    left_side = [item for item in spanning if item in lower] + [BODY]
-    right_side = [item for item in spanning if item not in lower]
-    column_pitch = stack.stub_width + stack.stub_space
-    clear = kit.snap_up(stack.stub_space + stack.stub_width / 2)
-    west = -clear
-    east = ((len(grid[0]) - 1) * pitch_x + box.width()) * kit.dbu + clear
-    joins = {item: kit.snap(west - index * column_pitch) for index, item in enumerate(left_side)}
-    joins.update({item: kit.snap(east + index * column_pitch)
-                  for index, item in enumerate(right_side)})
-    reach = {item: [x] for item, x in joins.items()}
-
-    # channels of every row
-    tracks = {}
-    for row, line in enumerate(grid):
-        pins_below = {item: [] for item in below[row]}
-        pins_above = {item: [] for item in above[row]}
-        for _, label, unit in (entry for entry in placed if entry[0] == row):
+            unit = Placed(device, shift)
             for terminal in "ds":
-                pins_below[net(terminal, label)] += getattr(unit, terminal)
-            pins_below[BODY] += unit.b
-            pins_above[net("g", label)] += unit.g
-        bottom = row * pitch_y * kit.dbu
-        for pins, side, edge in ((pins_below, "below", bottom),
-                                 (pins_above, "above", bottom + height)):
-            drawn = router.channel(pins, side, edge, reach=reach)
-            for item, track in drawn.items():
-                tracks.setdefault(item, []).append(track)
+                for point in getattr(unit, terminal):
+                    router.add(net(terminal, label), point, "below")
+            for point in unit.b:
+                router.add(BODY, point, "below")
+            for point in unit.g:
+                router.add(net("g", label), point, "above")
+            edge = around.moved(shift)
+            units.append({"group": DUMMY if label == centroid.DUMMY else names[label],
+                          "box": [edge.left, edge.bottom, edge.right, edge.top]})
 
-    # joins between the rows' tracks
-    for item, x in joins.items():
-        line = sorted(tracks[item], key=lambda track: track.bottom)
-        for lower, upper in zip(line, line[1:]):
-            router.join(item, lower, upper, x)
-
-    # guard ring around everything, tied to B
+    # tracks round the units, inside the guard ring
+    spanning = [item for item in net_order(nets)
+                if sum(item in channel for channel in below + above) > 1]
+    placed = cell.bbox().to_dtype(kit.dbu)
+    area = region(kit, (placed.left, placed.bottom, placed.right, placed.top),
+                  below=len(below[0]) + 2, above=len(above[-1]) + 2,
+                  sides=len(spanning) + 2)
+    reach = max(stack.v_reach, stack.h_reach, stack.v_width // 2, stack.h_width // 2,
+                stack.lower_size) * kit.dbu
+    clear = reach + max(kit.rule(f"{metal}.space") for metal in kit.metals[:3])
     edges = cell.bbox()
     for unit in units:
         edges += db.Box(*unit["box"])
     edges = edges.to_dtype(kit.dbu)
-    ring = guard_ring(layout, kit, VARIANTS[role],
-                      (edges.left, edges.bottom, edges.right, edges.top),
+    ring_box = (min(edges.left, area[0] - clear), min(edges.bottom, area[1] - clear),
+                max(edges.right, area[2] + clear), max(edges.top, area[3] + clear))
+    ring = guard_ring(layout, kit, VARIANTS[role], tuple(kit.snap(value) for value in ring_box),
                       name=f"{name}_ring")
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
-    lowest = min(tracks[BODY], key=lambda track: track.bottom)
-    tie(router, ring, lowest, joins[BODY])
+    router.add(BODY, ring.access["bottom"], "above")
 
-    # ports on the lowest track of each net
-    label_ports(layout, cell, kit,
-                {item: min(tracks[item], key=lambda track: track.bottom)
-                 for item in labelled}, labelled)
+    router.route(area, order=net_order(nets))
+    router.label(labelled)
     return cell, {"cell": name, "kit": kit.name, "units": units}
 
 
@@ -330,36 +292,6 @@ def centred(layout, kit, cell):
     left = min(box.left, twice_x - box.right)
     bottom = min(box.bottom, twice_y - box.top)
     return db.Box(left, bottom, twice_x - left, twice_y - bottom)
-
-
-def tie(router, ring, track, x):
-    """A stub at x (um) from a track down onto the ring's bottom side.
-
-    The track's via is the one its join placed at x.
-    """
-    stack = router.stack
-    kit = stack.kit
-    dbu = kit.dbu
-    paint = router.paint
-    half = stack.stub_width / 2
-    side = ring.loops[ring.metal][0]
-    bottom, top = side.bottom * dbu, side.top * dbu
-    centre = (track.top + track.bottom) / 2 * dbu
-    enc = kit.rule(f"{stack.upper}.enc_below_end")
-
-    # a ring on the device metal takes a cut under the stub
-    low = bottom
-    if ring.metal == stack.device:
-        size = stack.lower_size
-        cut_x = kit.snap(x - size / 2)
-        cut_y = kit.snap((bottom + top) / 2 - size / 2)
-        paint.box(stack.lower, cut_x, cut_y, cut_x + size, cut_y + size)
-        low = cut_y - kit.rule(f"{stack.lower}.enc_above_end")
-    elif ring.metal != stack.stub:
-        raise ValueError(f"unit array: ring on {ring.metal}, not on {stack.device} "
-                         f"or {stack.stub}")
-    paint.box(stack.stub, x - half, low, x + half,
-              centre + stack.upper_size / 2 + enc)
 
 
 # ============================================================================

@@ -5,6 +5,7 @@
 import klayout.db as db
 
 from ..devices.mos import mos
+from ..route import region
 
 
 class Row:
@@ -34,6 +35,10 @@ class Row:
         self.placed.append(placed)
         return placed
 
+    def skip(self, width):
+        """Room of width um before the next device."""
+        self.x += self.kit.to_dbu(width)
+
     def bottom(self):
         return 0.0
 
@@ -42,6 +47,11 @@ class Row:
 
     def right(self):
         return self.x * self.kit.dbu
+
+    def region(self, below, above, sides):
+        """Track centres around the row: so many tracks below, above and to each side."""
+        return region(self.kit, (0.0, self.bottom(), self.right(), self.top()),
+                      below, above, sides)
 
 
 class Placed:

@@ -2,7 +2,6 @@
 # blocks/dac.py    DAC unit source and bias diode cells
 # ----------------------------------------------------------------------------
 
-from ..geometry import Painter
 from ..route import Router
 from . import Row
 
@@ -33,14 +32,10 @@ def dac_unit(layout, kit, parts):
         "T":  on.g + inverter_n.g + inverter_p.g,
         "TB": dump.g,
     }
-    join_x = row.right() + 1.0
-    reach = {"TB": [join_x]}
-    router = Router(layout, cell, kit)
-    lower = router.channel(below, "below", row.bottom(), reach=reach)
-    upper = router.channel(above, "above", row.top(), reach=reach)
-    router.join("TB", lower["TB"], upper["TB"], join_x)
-
-    label_ports(layout, cell, kit, {**lower, **upper}, PORTS["dac_unit"])
+    router = pins(layout, cell, kit, below, above)
+    router.route(row.region(below=len(below) + 2, above=len(above) + 2, sides=3),
+                 order=["VSS", "tail", "OUT", "VDDL", "TB", "VB", "T"])
+    router.label(PORTS["dac_unit"])
     return cell
 
 
@@ -59,21 +54,21 @@ def dac_bias(layout, kit, parts):
         "VB":   diode.g,
         "VDDL": replica.g,
     }
-    router = Router(layout, cell, kit)
-    lower = router.channel(below, "below", row.bottom())
-    upper = router.channel(above, "above", row.top())
-
-    label_ports(layout, cell, kit, {**lower, **upper}, PORTS["dac_bias"])
+    router = pins(layout, cell, kit, below, above)
+    router.route(row.region(below=len(below) + 2, above=len(above) + 2, sides=3),
+                 order=["VSS", "diode", "XD", "VB", "VDDL"])
+    router.label(PORTS["dac_bias"])
     return cell
 
 
-def label_ports(layout, cell, kit, tracks, ports):
-    paint = Painter(layout, cell, kit)
-    metal = kit.metals[2]
-    for port in ports:
-        box = tracks[port]
-        centre = box.center()
-        paint.label(metal, port, centre.x * kit.dbu, centre.y * kit.dbu, pin_box=box)
+def pins(layout, cell, kit, below, above):
+    """A router holding every device terminal, escaping toward its side."""
+    router = Router(layout, cell, kit)
+    for side, nets in (("below", below), ("above", above)):
+        for net, points in nets.items():
+            for point in points:
+                router.add(net, point, side)
+    return router
 
 
 CELLS = {

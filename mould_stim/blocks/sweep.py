@@ -5,7 +5,6 @@
 from .. import sizes
 from ..route import Router
 from . import Row
-from .dac import label_ports
 
 PORTS = ("D", "G", "S", "B")
 
@@ -40,9 +39,11 @@ def device_cell(layout, kit, name, role, size):
     cell = layout.create_cell(name)
     row = Row(layout, cell, kit)
     device = row.add(role, size)
-    below = {"B": device.b, "S": device.s, "D": device.d}
     router = Router(layout, cell, kit)
-    lower = router.channel(below, "below", row.bottom())
-    upper = router.channel({"G": device.g}, "above", row.top())
-    label_ports(layout, cell, kit, {**lower, **upper}, PORTS)
+    for net, points in (("B", device.b), ("S", device.s), ("D", device.d)):
+        for point in points:
+            router.add(net, point, "below")
+    router.add("G", device.g[0], "above")
+    router.route(row.region(below=5, above=3, sides=2), order=PORTS)
+    router.label(PORTS)
     return cell

@@ -89,6 +89,13 @@ analysis checks every built array's group centroids and guard ring from its
 GDS, and the mirror's ratio error and the pair's offset sigma against hand
 values.
 
+Every layout is routed by the two-metal grid router of mould_stim/route.py,
+which routes by maze search with rip-up and draws VSS shields on both sides
+of a shielded net; the build writes each cell's routed net list beside its
+GDS, and make analysis runs the shield check on every cell with a shielded
+net. doc/reports/route.rst describes the router, its test cells rt_shield
+and rt_ripup, and doc/studies/route_bench.py, its benchmark.
+
 ## 2 Tools
 
 The project needs the following tools on the machine.
@@ -153,7 +160,8 @@ every binding row but startup at all five corners on both kits, the charge
 and stress rounds driven by the controller in rtl/
 (doc/reports/schematic.rst). Those rows stay open until stim_core is laid
 out. The startup row has no bench yet. The controller's testbench and
-proofs pass. The device sweep of the primitive library passes drc, lvs and
-pex in the two prims configurations. Every other row, cell and fault of the
+proofs pass. The device sweep, the arrays, the mirror, the pair and the
+router test cells of the primitive library pass drc, lvs and pex in the two
+prims configurations. Every other row, cell and fault of the
 core stands in signoff/pending, and doc/design_review.rst says what covers
 each finding of the plan's review.
