@@ -111,17 +111,17 @@ INP about INN at VDDL / 2; vos_mv is the difference where the drain currents
 are equal. The locked rows mirror_ratio (within 1 % at every corner) and
 diffpair_offset (within 5 mV over 40 fixed-seed samples at tt) judge them on
 the extracted netlists. The figures of ``signoff run
-signoff/prims_KIT.toml -v`` in the CI run of commit c99a350 are listed in
-the following table, and those of make analysis below come from the same
-run.
+signoff/prims_KIT.toml`` in the CI run of commit 8fc34f6, on the cells as
+the grid router draws them, are listed in the following table, and those of
+make analysis below come from the same run.
 
 ===============================  =====================  =====================
 Figure                           SKY130                 SG13G2
 ===============================  =====================  =====================
-mirror_ratio, worst (limit 1 %)  1.9e-10 % (ss_cold)    -3.9e-4 % (ff_hot)
-diffpair_offset, worst of 40     +1.84 mV (sample 29)   -2.78 mV (sample 12)
+mirror_ratio, worst (limit 1 %)  -2.5e-10 % (tt)        -3.9e-4 % (ff_hot)
+diffpair_offset, worst of 40     +2.79 mV (sample 18)   +2.60 mV (sample 12)
 (limit 5 mV)
-offset sigma over 40 samples     0.865 mV               1.188 mV
+offset sigma over 40 samples     0.882 mV               0.828 mV
 ===============================  =====================  =====================
 
 ``make analysis`` checks both figures a second way at tt
@@ -132,8 +132,12 @@ hand value 100 gds dV / I_OUT must lie within 25 % of it: 2.249 % against
 SG13G2 (5.56 uS). The offset sigma of the 40 samples must lie within 0.6 to
 1.6 times the sizing code's Pelgrom prediction, sqrt(A_VT^2 / (W L n)) for
 n units a side, with the pair coefficient A_VT of design/KIT/tables
-(5.128 mV um on SKY130 and 5.369 mV um on SG13G2, fitted at l = 16 um): 0.955
-and 1.25.
+(5.128 mV um on SKY130 and 5.369 mV um on SG13G2, fitted at l = 16 um): 0.973
+and 0.872. In the CI run of commit c99a350, with the channel router, the
+ratios were 0.955 and 1.25 and the worst offsets +1.84 and -2.78 mV. The
+samples keep their seeds, and why the SG13G2 sigma moved with the routing
+was not studied; a new device order in the extracted netlist, which would
+give each device other draws, is one possible cause.
 
 4 Checks
 ========
@@ -189,9 +193,10 @@ open ring in either order of the cells.
 - **Mirror and pair.** The mirror row is met almost trivially: with both
   drains at one voltage and no source or wiring resistance in the extracted
   netlist, the only error left is numerical. The pair's routing is not
-  symmetric, as the router takes each net's cheapest path, and only gate-area centroids are
-  matched. The Pelgrom coefficient is fitted at l = 16 um and applied at
-  l = 2 um, which may explain part of the SG13G2 ratio of 1.25, and a
+  symmetric, as the router takes each net's cheapest path, and only
+  gate-area centroids are matched. The Pelgrom coefficient is fitted at
+  l = 16 um and applied at l = 2 um, which may explain part of the SG13G2
+  ratio's distance from 1 (1.25 with the channel router, 0.872 now), and a
   40-sample sigma carries about 11 % of spread of its own. The pair's tail
   is held at 8 uA by an ideal servo, and its headroom was not printed. An
   offset past the sweep's 50 mV voids the run. The cascode row is not

@@ -130,9 +130,10 @@ rt_ripup   four devices whose net VSS, of five pins, routes only after
            it rips up one net (Z on SKY130, W on SG13G2)
 =========  ==========================================================
 
-The build of this change gives the figures in the following table
-(``python -m mould_stim.build KIT --gds``), and the test cells' tests
-check the crossings and the rip-up.
+The build in the CI run of commit 8fc34f6 gives the figures in the
+following table (areas from its ``signoff run``, the rest from the router's
+result for the same build), and the test cells' tests check the crossings
+and the rip-up.
 
 =========  ======  =====  ===========  ====  =======
 Cell       Kit     Cuts   Track drawn  Rip-  Area
@@ -144,13 +145,13 @@ rt_ripup   SKY130  26     42.4         1     28.45
 rt_ripup   SG13G2  28     49.3         1     37.15
 =========  ======  =====  ===========  ====  =======
 
-On the working tree of this change every cell of both prims configurations
-and of both stim configurations passed drc, lvs, pex and the rebuilt check
-in ``signoff run signoff/NAME.toml --only drc,lvs,pex,rebuilt``; every
-SG13G2 cell, 61 of them, matched in ``make kit-lvs``; ``python -m
-mould_stim.analysis arrays KIT`` found every group of every array at its
-centre and one closed ring each; and the shield check passed on rt_shield
-of both kits.
+In the CI run of commit 8fc34f6 (``bash .ci/run`` on a clean clone, green
+in 680 s on eight cores) every cell of both prims configurations and of
+both stim configurations passed drc, lvs, pex and the rebuilt check in
+``signoff run``; every SG13G2 cell, 61 of them, matched in ``make
+kit-lvs``; ``python -m mould_stim.analysis arrays KIT`` found every group of
+every array at its centre and one closed ring each; and the shield check
+passed on rt_shield of both kits, 6 sides of 3 segments each.
 
 7 Benchmark
 ===========
