@@ -155,6 +155,12 @@ def test_signal_on_the_shield_net(tmp_path):
         check(tmp_path, "sky130", "short")
 
 
+def test_shielded_segment_not_drawn(tmp_path):
+    with pytest.raises(AnalysisError, match=r"net SIG, segment on met1: no met1 at its middle "
+                                            r"\(2, 2.5\) um"):
+        check(tmp_path, "sky130", "no_signal")
+
+
 def test_unshielded_net_is_left_alone(tmp_path):
     def bare(route):
         route["nets"]["N1"]["segments"][0]["from"][0] += 5000
@@ -205,7 +211,7 @@ def halfway(route):
 
 @pytest.mark.parametrize("change, problem", [
     (lambda route: route.pop("pitch"), r"missing \['pitch'\]"),
-    (lambda route: route.update(kit="gf180"), "unknown kit 'gf180'"),
+    (lambda route: route.update(kit="nokit"), "unknown kit 'nokit'"),
     (lambda route: route.update(via="via2"), "via 'via2' is not via"),
     (lambda route: route.update(dbu=0.0005), "dbu 0.0005 is not the layout's 0.001"),
     (lambda route: route.update(cell="rt_other"), "no cell rt_other"),

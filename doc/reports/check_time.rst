@@ -172,13 +172,48 @@ make analysis                              1.21     3
 total of the table                 1147    69.42    87
 =================================  ======  =======  ======
 
+The grid router came with commit 8fc34f6. It adds two router test cells to
+each prims configuration, two cells to make kit-lvs, the shield check to
+make analysis and 55 tests, and changes no bench deck. The two-core
+run of ``bash .ci/run`` on a clean clone of commit 622c99a, in the same
+way, ended green in 2496 s (41.6 minutes), with 81.02 core-minutes in its
+table, listed in the following table against the budget of section 1.
+
+=================================  ======  =======  ======
+Item                               Runs    2 cores  Budget
+=================================  ======  =======  ======
+stim_sg13g2 dnl                    200     14.57    15
+stim_sky130 dnl                    200     9.51     8
+stim_sg13g2 charge, stress         25      6.89     7
+stim_sky130 charge, stress         25      3.18     4
+fs, both kits                      410     6.38     6
+unit, drop, noise, both kits       120     3.12     3
+startup, both kits                 20      4.14     4
+loops and faults, both kits        40      19.25    20
+prims benches, both kits           97      4.09     5
+opcheck, both kits (signoff sim)   10      0.75
+make test                                  4.47     5
+make rtl-test, proofs                      0.26     1
+make kit-lvs                               3.17     4
+make analysis                              1.22     3
+total of the table                 1147    81.02    87
+=================================  ======  =======  ======
+
+Every stim row runs the schematic benches of decks that this change does
+not touch, and they took 5 % (SG13G2 dnl) to 54 % (SKY130 dnl) longer than
+in the run of f3e7ecd on the same machine; the machine's other load during
+the run was not recorded. Four of those rows are over their budget: SKY130
+dnl (9.51 of 8), fs (6.38 of 6), unit, drop and noise (3.12 of 3), and
+startup (4.14 of 4).
+
 4 Misses and weaknesses
 =======================
 
 - **Budget met on one machine only.** The two-core run of commit 5712f2b
   took 23.6 minutes here, that of commit a0379ee, with the loops and
-  startup benches, 34.0 minutes, and that of commit f3e7ecd, with the
-  primitive library, 35.4 minutes, against a budget of 45; but the work of
+  startup benches, 34.0 minutes, that of commit f3e7ecd, with the
+  primitive library, 35.4 minutes, and that of commit 622c99a, with the
+  grid router, 41.6 minutes, against a budget of 45; but the work of
   5712f2b took 51.2 minutes on the machine of the run of commit 09389e0,
   and the largest step of 40 us saves about a tenth of the dnl
   iterations only. On a machine as slow as that one the check would now be

@@ -98,18 +98,18 @@ none. It extracts the nets of the two routing metals and their cut from the
 flattened layout and finds VSS by its label. For every track of every
 shielded net it checks that VSS metal of the same layer holds the line one
 pitch away on each side over its whole length, centred on the line, the
-inner line at a turn a pitch short; that the track itself is not on VSS;
-and, with the shield cut at the middle of the line, that both halves still
-reach VSS, so that each shield is tied at both ends. ``make analysis`` runs
-it on both kits.
+inner line at a turn a pitch short; that the track itself is drawn and
+not on VSS; and, with the shield cut at the middle of the line, that both
+halves still reach VSS, so that each shield is tied at both ends. ``make
+analysis`` runs it on both kits.
 
 Its tests draw shielded nets by hand (tests/cases/shield/), one straight
 and one with a turn on SKY130 and one with a turn on SG13G2, and check that
 they pass and that each of the following fails: a gap in a shield, a shield
 on one side only, a shield 0.01 um off the pitch either way, a shield tied
 at one end only or in the middle only, a floating shield, a track on VSS,
-an inner shield two pitches short at a turn, and a missing or garbled
-layout or route file.
+a track not drawn, an inner shield two pitches short at a turn, and a
+missing or garbled layout or route file.
 
 6 Cells
 =======
@@ -189,3 +189,9 @@ SG13G2  79    3.4          2774        1137   96       0
 - **Fixed costs.** Cut and rip-up costs are fixed multiples of the pitch,
   not tuned, and the router does not weigh coupling between neighbouring
   tracks of different nets beyond the shields.
+- **What the shield check does not see.** It trusts the route file for
+  which nets are shielded and where their tracks run, and reads the cuts'
+  list for its form only. A VSS label placed on a floating half of a shield
+  counts as a tie. Only the two routing metals and their cut are extracted,
+  so a tie through another layer fails, and a label on a pin layer alone is
+  not found.

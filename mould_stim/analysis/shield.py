@@ -380,7 +380,7 @@ def check(gds, route_json):
         raise AnalysisError(f"{name}: the {route.shield} labels lie on {len(nets.tied)} "
                             f"unconnected nets, at {places}")
 
-    # no segment on the shield net
+    # every segment drawn, and none on the shield net
     for net, segments in shielded.items():
         for segment in segments:
             middle = tuple((first + second) // 2
@@ -388,6 +388,9 @@ def check(gds, route_json):
             if nets.on_shield(segment.layer, middle):
                 raise AnalysisError(f"{name}: net {net}, segment on {segment.layer} at "
                                     f"{at(middle)} lies on {route.shield}")
+            if not nets.other(segment.layer, middle):
+                raise AnalysisError(f"{name}: net {net}, segment on {segment.layer}: no "
+                                    f"{segment.layer} at its middle {at(middle)}")
 
     # shield wire over every side line
     lines = sides(route)
