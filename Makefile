@@ -134,8 +134,8 @@ signoff: all rtl kit-lvs
 # bottom switch's thermal noise, and the charge of every round with the
 # code-1 round at tt rerun at reltol 1e-6 and half the maximum step, both
 # kits at once, every built array's group centroids and guard ring, the
-# shields of every cell with a shielded net, and the mirror's ratio error and
-# the pair's offset sigma against hand values
+# shields of every cell with a shielded net, and the mirror's ratio error, the
+# pair's offset sigma and a MiM group's capacitance against hand values
 analysis: $(READY)
 	@$(START); ( \
 	    for kit in $(KITS); do \
@@ -154,6 +154,7 @@ analysis: $(READY)
 	        signoff sim signoff/prims_$$kit.toml mirror_slope --corner tt --schematic \
 	            --samples 0 > build/prims_$$kit.mirror_slope.sim.txt 2>&1; \
 	        $(PYTHON) -m mould_stim.analysis primitives $$kit || exit 1; \
+	        $(PYTHON) -m mould_stim.analysis mim $$kit || exit 1; \
 	    done; \
 	    pids=""; \
 	    for kit in $(KITS); do \

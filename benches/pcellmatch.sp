@@ -1,4 +1,4 @@
-* pcellmatch: drain current of own drawn devices against SG13_dev PCells of the same size
+* pcellmatch: own drawn devices against SG13_dev PCells of the same size
 
 * supplies and gate drives, every device in saturation
 VDL  vdl  0 {vdd}
@@ -26,6 +26,13 @@ XPHP dphp vghp vdh  vdh  mos_pfet_hv_w16p5_l1
 VPHO dpho 0    0
 XPHO dpho vghp vdh  vdh  mos_pfet_hv_own_w16p5_l1
 
+* cmim pair at the overshoot plate, bottom plates driven, each top plate sensed
+VCB  cbot  0 dc 0 ac 1
+VCO  ctopo 0 0
+XCO  ctopo cbot mim_w26_l26
+VCP  ctopp 0 0
+XCP  ctopp cbot mim_pcell_w26_l26
+
 .control
 set numdgt = 12
 op
@@ -47,5 +54,10 @@ if abs(err_pfet_hv_pct) > abs(id_err_pct)
   let id_err_pct = err_pfet_hv_pct
 end
 print id_err_pct
+
+* capacitance of the own cmim against the PCell's
+ac lin 1 100k 100k
+let cap_err_pct = 100 * (mag(i(vco)) / mag(i(vcp)) - 1)
+print cap_err_pct
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kits, netlist, route, sizes
-from .arrays import primitives, unit
+from .arrays import mim, primitives, unit
 from .blocks import dac, routing, sweep
 
 BLOCKS = {**dac.CELLS}
@@ -31,7 +31,8 @@ def layouts(kit, folder, cells=None):
     parts = sizes.load(kit)
     devices = sweep.parts(kit)
     written = []
-    for name in cells or [*BLOCKS, *devices, *unit.CELLS, *primitives.CELLS, *routing.CELLS]:
+    for name in cells or [*BLOCKS, *devices, *unit.CELLS, *primitives.CELLS, *routing.CELLS,
+                          *mim.CELLS, *mim.UNITS.get(kit.name, {})]:
         layout = new_layout(kit)
         route.taken()
         found = None
@@ -43,6 +44,10 @@ def layouts(kit, folder, cells=None):
             top, found = primitives.library_cell(layout, kit, name)
         elif name in routing.CELLS:
             top = routing.CELLS[name](layout, kit)
+        elif name in mim.CELLS:
+            top, found = mim.library_cell(layout, kit, name)
+        elif name in mim.UNITS.get(kit.name, {}):
+            top = mim.unit_cell(layout, kit, name)
         else:
             top = sweep.device_cell(layout, kit, name, *devices[name])
         options = db.SaveLayoutOptions()
@@ -65,6 +70,15 @@ def layouts(kit, folder, cells=None):
     return written
 
 
+def capacitors(kit):
+    """Unit size and groups of every MiM array of the kit, groups None for a lone unit."""
+    found = {name: (mim.library_size(kit, name), groups)
+             for name, (_, groups) in mim.CELLS.items()}
+    for name, (w, l, _) in mim.UNITS.get(kit.name, {}).items():
+        found[name] = ({"w": w, "l": l}, None)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mould_stim.build")
     parser.add_argument("kit")
@@ -82,11 +96,11 @@ def main(argv=None):
             print(f"wrote {path}")
     if args.spice:
         for path in netlist.write(kit, args.spice, sweep.parts(kit), unit.CELLS,
-                                  primitives.CELLS, routing.CELLS):
+                                  primitives.CELLS, routing.CELLS, capacitors(kit)):
             print(f"wrote {path}")
     if args.cdl:
         for path in netlist.write_cdl(kit, args.cdl, sweep.parts(kit), unit.CELLS,
-                                      primitives.CELLS, routing.CELLS):
+                                      primitives.CELLS, routing.CELLS, capacitors(kit)):
             print(f"wrote {path}")
     return 0
 

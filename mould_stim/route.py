@@ -705,15 +705,28 @@ class Plan:
     # -- one connection -----------------------------------------------------
 
     def search(self, net, sources, targets, shielded=False, soft=False, forbidden=()):
-        """Cheapest path of states from any source to any target, or None."""
+        """Cheapest path of states from any source to any target, or None.
+
+        The search is A* toward the box round the targets, whose distance
+        never overestimates the track still to run.
+        """
         grid = self.grid
         pitch = grid.pitch
         via_cost = (12 if shielded else 2) * pitch
         penalty = 8 * pitch
-        start = [(0, state) for state in sources]
+        xs = [grid.xs[state[1]] for state in targets]
+        ys = [grid.rows[state[2]] for state in targets]
+        if not xs:
+            return None
+        left, right, bottom, top = min(xs), max(xs), min(ys), max(ys)
+
+        def ahead(state):
+            x, y = grid.xs[state[1]], grid.rows[state[2]]
+            return max(0, left - x, x - right) + max(0, bottom - y, y - top)
+
         best = {state: 0 for state in sources}
         before = {}
-        heap = list(start)
+        heap = [(ahead(state), 0, state) for state in sources]
         heapq.heapify(heap)
         columns, rows = len(grid.xs), len(grid.rows)
 
@@ -721,7 +734,7 @@ class Plan:
             if cost < best.get(state, float("inf")):
                 best[state] = cost
                 before[state] = previous
-                heapq.heappush(heap, (cost, state))
+                heapq.heappush(heap, (cost + ahead(state), cost, state))
 
         def usable(key):
             if key in forbidden:
@@ -734,7 +747,7 @@ class Plan:
             return set() if self.free(key, net) else None
 
         while heap:
-            cost, state = heapq.heappop(heap)
+            _, cost, state = heapq.heappop(heap)
             if cost > best.get(state, float("inf")):
                 continue
             if state in targets:

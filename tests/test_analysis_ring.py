@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from mould_stim import kits
-from mould_stim.analysis import AnalysisError, ring
+from mould_stim.analysis import AnalysisError, centroid, ring
 from mould_stim.devices import guard
 
 CASES = Path(__file__).parent / "cases" / "ring"
@@ -35,7 +35,7 @@ def draw(tmp_path, name, gap=False, rings=1, skip_row=None, map_path=None):
         return cell.shapes(layout.layer(*kit.layer(layer)))
 
     # a gate in each unit
-    diffusion, poly = layers["gate"][1], layers["gate"][0]
+    poly, diffusion = centroid.GATES[kit.name]
     for unit in found["units"]:
         box = db.Box(*unit["box"])
         if skip_row is not None and box.bottom == skip_row * box.height():

@@ -24,13 +24,18 @@ def resistor(line, ohms):
     return f"R{name[1:]} {source} {drain} {ohms:.9g}"
 
 
-def run(tmp_path, errors):
-    """The bench with each own device a resistor drawing errors[kind] % more."""
+def run(tmp_path, errors, cap_error=0.0):
+    """The bench with each own device a resistor drawing errors[kind] % more, and
+    the own cmim a capacitor cap_error % above the PCell's 1 pF."""
     text = DECK.read_text()
     for kind, (pcell, own) in PAIRS.items():
         for name, ohms in ((pcell, OHMS), (own, OHMS / (1 + errors[kind] / 100))):
             line = re.search(rf"^{name} .*$", text, re.MULTILINE).group(0)
             text = text.replace(line, resistor(line, ohms))
+    for name, farads in (("XCP", 1e-12), ("XCO", 1e-12 * (1 + cap_error / 100))):
+        line = re.search(rf"^{name} .*$", text, re.MULTILINE).group(0)
+        top, bottom = line.split()[1:3]
+        text = text.replace(line, f"C{name[1:]} {top} {bottom} {farads:.12g}")
     lines = text.splitlines()
     lines.insert(1, ".param vdd = 1.2 vddh = 3.3")
     (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
@@ -74,3 +79,9 @@ def test_missing_cell_fails(tmp_path):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=broken, capture_output=True,
                             text=True, timeout=120)
     assert "id_err_pct =" not in result.stdout
+
+
+@pytest.mark.parametrize("error", [0.4, -0.7])
+def test_cmim_pair_against_a_hand_value(tmp_path, error):
+    figures, _ = run(tmp_path, dict.fromkeys(KINDS, 0.0), cap_error=error)
+    assert figures["cap_err_pct"] == pytest.approx(error, abs=1e-6)

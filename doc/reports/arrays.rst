@@ -143,8 +143,9 @@ give each device other draws, is one possible cause.
 ========
 
 ``make analysis`` runs ``python -m mould_stim.analysis arrays KIT`` on every
-array cell (arr_) of prims_KIT, the mirror and the pair included, from its
-built GDS and map:
+array cell (arr_) of prims_KIT, the mirror, the pair and the MiM arrays
+(doc/reports/mim.rst) included, from its built GDS and map; a MiM array's
+map names its device, and its dielectric (capm, MIM) stands for the gate:
 
 - **centroid** (mould_stim/analysis/centroid.py): each group's gate-area
   centroid (poly over diff, GatPoly over Activ), its gates assigned to the

@@ -55,8 +55,9 @@ track on both kits), and no two cuts may come within the cut spacing, of
 one net or two. A net's nodes within the spacing along one track are drawn
 as one piece.
 
-A net is grown as a tree by Dijkstra search from the pins already joined to
-the nearest pin not yet joined. Track length costs its length, a cut two
+A net is grown as a tree by A* search from the pins already joined to the
+nearest pin not yet joined, with the distance to the box round the pins not
+yet joined as the estimate of the track still to run. Track length costs its length, a cut two
 pitches. A pin alone on its net gets a pad of the horizontal metal over its
 column, on the first row with room for the pad's area. Nets are routed in
 the order given (by default, the order of their pins), shielded nets first.
@@ -159,14 +160,16 @@ passed on rt_shield of both kits, 6 sides of 3 segments each.
 doc/studies/route_bench.py routes 30 nets of two to four pins, placed with
 a fixed seed on nodes three apart, on a 100 x 100 grid of each kit. The run
 on the development machine gave the figures in the following table. The
-time is the process time of one core and is not a test.
+time is the process time of one core and is not a test; with the plain
+Dijkstra search of commit 8fc34f6 it was 3.4 s on both kits, for the same
+tracks and cuts.
 
 ======  ====  ===========  ==========  =====  =======  ========
 Kit     Pins  Time (s)     Grid edges  Track  Cuts     Rip-ups
                                        (um)
 ======  ====  ===========  ==========  =====  =======  ========
-SKY130  79    3.4          2774        1110   96       0
-SG13G2  79    3.4          2774        1137   96       0
+SKY130  79    2.1          2774        1110   96       0
+SG13G2  79    2.0          2774        1137   96       0
 ======  ====  ===========  ==========  =====  =======  ========
 
 8 Weaknesses

@@ -8,8 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import (AnalysisError, centroid, charge, linearity, noise, opcheck, primitives, ring,
-               shield, stress)
+from . import (AnalysisError, centroid, charge, linearity, mim, noise, opcheck, primitives,
+               ring, shield, stress)
 
 # corners x samples, corners, and corners x codes 1 and 31
 RUNS = {"dnl": 5 * 40, "noise": 5, "charge": 5 * 2}
@@ -166,6 +166,15 @@ def check_shield(root, kit):
           f"pitch away on both sides, tied at both ends")
 
 
+def check_mim(root, kit):
+    """One MiM group's bench capacitance against its plates' area and perimeter."""
+    found = mim.config(root, kit)
+    print(f"mim {kit}: group {mim.GROUP} of {mim.CELL} {found['measured_ff']:.5g} fF at "
+          f"{mim.CORNER}, {found['hand_ff']:.5g} fF from {found['plates']} plates of "
+          f"{found['area_um2']:.5g} um2 and {found['perimeter_um']:.5g} um, ratio "
+          f"{found['ratio']:.4g}")
+
+
 def check_primitives(root, kit):
     """The mirror's error against its gds, and the pair's offset sigma against Pelgrom."""
     name = f"prims_{kit}"
@@ -208,6 +217,9 @@ def main(argv=None):
     sub = checks.add_parser("shield", help="shield wires beside the built shielded nets")
     sub.add_argument("kit", help="sky130 or sg13g2")
     sub.add_argument("--root", default=".", help="project folder holding build/KIT/gds")
+    sub = checks.add_parser("mim", help="a MiM group's capacitance against a hand value")
+    sub.add_argument("kit", help="sky130 or sg13g2")
+    sub.add_argument("--root", default=".", help="project folder holding build/")
     sub = checks.add_parser("primitives", help="mirror and pair benches against hand figures")
     sub.add_argument("kit", help="sky130 or sg13g2")
     sub.add_argument("--root", default=".", help="project folder holding build/signoff")
@@ -238,6 +250,9 @@ def main(argv=None):
             return 0
         if args.check == "primitives":
             check_primitives(args.root, args.kit)
+            return 0
+        if args.check == "mim":
+            check_mim(args.root, args.kit)
             return 0
         if args.check == "dnl-table":
             print("\n".join(linearity.table(args.folder, args.runs)))

@@ -15,11 +15,16 @@ from . import AnalysisError, read_json
 DUMMY = "dummy"                 # group of a dummy unit in the map
 LIMIT = 1                       # dbu, in x and in y
 
-# gate and active layers of each kit
+# layers whose overlap is a unit's device: a MOS gate, or a MiM's dielectric
 GATES = {
     "sky130": ("poly", "diff"),
     "sg13g2": ("GatPoly", "Activ"),
 }
+PLATES = {
+    "sky130": ("capm",),
+    "sg13g2": ("MIM",),
+}
+DEVICES = {"mos": GATES, "mim": PLATES}
 
 
 @dataclass
@@ -46,9 +51,14 @@ def read_map(path):
     path = Path(path)
     found = read_json(path, "group map")
 
-    if not isinstance(found, dict) or set(found) != {"cell", "kit", "units"}:
-        raise AnalysisError(f"{path}: a group map holds exactly cell, kit and units")
+    keys = {"cell", "kit", "units"}
+    if not isinstance(found, dict) or not keys <= set(found) <= keys | {"device"}:
+        raise AnalysisError(f"{path}: a group map holds exactly cell, kit and units, "
+                            f"and may name its device")
     cell, kit_name, entries = found["cell"], found["kit"], found["units"]
+    device = found.get("device", "mos")
+    if device not in DEVICES:
+        raise AnalysisError(f"{path}: device {device!r} is none of {', '.join(DEVICES)}")
     if not isinstance(cell, str) or not cell:
         raise AnalysisError(f"{path}: cell is not a name")
     if not isinstance(kit_name, str):
@@ -81,7 +91,7 @@ def read_map(path):
         units.append(Unit(group, db.Box(left, bottom, right, top)))
     if all(unit.group == DUMMY for unit in units):
         raise AnalysisError(f"{path}: every unit is a dummy")
-    return cell, kit, units
+    return cell, kit, units, device
 
 
 # ============================================================================
@@ -89,8 +99,8 @@ def read_map(path):
 # ============================================================================
 
 
-def gates(gds, cell_name, kit):
-    """Gate polygons of a cell and everything under it, in its coordinates."""
+def gates(gds, cell_name, kit, device="mos"):
+    """Gate (or MiM plate) polygons of a cell and everything under it, in its coordinates."""
     gds = Path(gds)
     if not gds.is_file():
         raise AnalysisError(f"no GDS {gds}")
@@ -103,15 +113,20 @@ def gates(gds, cell_name, kit):
     if cell is None:
         raise AnalysisError(f"{gds}: no cell {cell_name}")
 
-    regions = []
-    for name in GATES[kit.name]:
+    return list(device_region(layout, cell, kit, device, f"{gds}: cell {cell_name}").each())
+
+
+def device_region(layout, cell, kit, device, where):
+    """The overlap of the device's layers in a cell; none raises AnalysisError."""
+    names = DEVICES[device][kit.name]
+    found = None
+    for name in names:
         index = layout.find_layer(*kit.layer(name))
-        regions.append(db.Region() if index is None
-                       else db.Region(cell.begin_shapes_rec(index)))
-    found = list((regions[0] & regions[1]).each())
-    if not found:
-        names = " AND ".join(GATES[kit.name])
-        raise AnalysisError(f"{gds}: cell {cell_name} holds no gate ({names})")
+        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        found = region if found is None else found & region
+    if found.is_empty():
+        raise AnalysisError(f"{where} holds no {'gate' if device == 'mos' else 'plate'} "
+                            f"({' AND '.join(names)})")
     return found
 
 
@@ -138,8 +153,8 @@ def moments(polygon):
 
 def check(gds, group_map):
     """Each group's gate-area centroid against the array centre, within LIMIT dbu."""
-    cell, kit, units = read_map(group_map)
-    shapes = gates(gds, cell, kit)
+    cell, kit, units, device = read_map(group_map)
+    shapes = gates(gds, cell, kit, device)
 
     # each gate in exactly one unit box
     held = [[] for _ in units]

@@ -10,10 +10,10 @@ import klayout.db as db
 
 from . import AnalysisError, centroid
 
-# ring layer and gate layers of each kit
+# ring layer of each kit
 LAYERS = {
-    "sky130": {"ring": "tap",   "gate": ("poly", "diff")},
-    "sg13g2": {"ring": "Activ", "gate": ("GatPoly", "Activ")},
+    "sky130": {"ring": "tap"},
+    "sg13g2": {"ring": "Activ"},
 }
 
 
@@ -23,10 +23,10 @@ LAYERS = {
 
 def read_map(path):
     """Cell, kit and (group, box) of every unit, read as the centroid check reads them."""
-    cell, kit, units = centroid.read_map(path)
+    cell, kit, units, device = centroid.read_map(path)
     if kit.name not in LAYERS:
         raise AnalysisError(f"{path}: no ring check for kit '{kit.name}'")
-    return cell, kit, [(unit.group, unit.box) for unit in units]
+    return cell, kit, [(unit.group, unit.box) for unit in units], device
 
 
 def read_cell(path, name):
@@ -66,7 +66,7 @@ def check(gds, array_map):
     unit box must overlap a gate (poly AND diff, or GatPoly AND Activ).
     Anything else raises AnalysisError naming what was found.
     """
-    name, kit, units = read_map(array_map)
+    name, kit, units, device = read_map(array_map)
     layout, cell = read_cell(gds, name)
     dbu = layout.dbu
     layers = LAYERS[kit.name]
@@ -105,15 +105,19 @@ def check(gds, array_map):
             raise AnalysisError(f"{name}: unit {index} ({group}) at {um(box)} lies outside "
                                 f"the ring's hole {um(hole.bbox())}")
 
-    # a gate in every dummy
-    first, second = layers["gate"]
-    gates = region(layout, cell, kit, first) & region(layout, cell, kit, second)
+    # a device in every dummy
+    what = "gate" if device == "mos" else "plate"
+    names = " AND ".join(centroid.DEVICES[device][kit.name])
+    try:
+        devices = centroid.device_region(layout, cell, kit, device, name)
+    except AnalysisError:
+        devices = db.Region()
     dummies = [(index, box) for index, (group, box) in enumerate(units) if group == "dummy"]
-    empty = [(index, box) for index, box in dummies if (gates & db.Region(box)).is_empty()]
+    empty = [(index, box) for index, box in dummies if (devices & db.Region(box)).is_empty()]
     if empty:
         places = ", ".join(f"unit {index} at {um(box)}" for index, box in empty[:3])
         raise AnalysisError(f"{name}: {len(empty)} of {len(dummies)} dummy positions hold no "
-                            f"gate ({first} AND {second}): {places}")
+                            f"{what} ({names}): {places}")
 
     return {"cell": name, "kit": kit.name, "units": len(units), "dummies": len(dummies),
             "ring_outer_um": [value * dbu for value in

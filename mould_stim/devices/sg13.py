@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# devices/sg13.py    SG13_dev MOSFETs with own ties and straps
+# devices/sg13.py    SG13_dev MOSFETs and cmim, with own ties and straps
 # ----------------------------------------------------------------------------
 
 import math
@@ -318,3 +318,52 @@ def pcell_mos(layout, kit, role, w, l, nf=1, name=None):
         access["s"] = Access(source_strap, "Metal2", "left")
     return Device(cell=cell, role=role, model=kit.model(role), w=w, l=l,
                   nf=nf, terminals=terminals, access=access)
+
+
+# ============================================================================
+# MiM capacitor
+# ============================================================================
+
+def pcell_mim(layout, kit, w, l, name):
+    """The SG13_dev cmim of plate w x l um in a new cell; returns a Capacitor.
+
+    The PCell is an instance at the origin of the new cell, so its MIM box
+    runs from (0, 0) to (w, l). Both plates come down to Metal2 strips at
+    the foot of the cell as in the own drawn capacitor.
+    """
+    from .mim import Capacitor
+    from .mim_sg13g2 import bring_down, check_area
+
+    if kit.pdk != "ihp-sg13g2":
+        raise ValueError(f"SG13_dev devices need the ihp-sg13g2 kit, not {kit.name}")
+    check_area(kit, w, l)
+    if abs(layout.dbu - kit.dbu) > 1e-12:
+        raise ValueError(f"layout dbu {layout.dbu} differs from the kit's {kit.dbu}")
+    if layout.has_cell(name):
+        raise ValueError(f"cell {name} exists already")
+    load_library()
+
+    # PCell variant
+    layout.technology_name = kit.technology
+    pcell = layout.create_cell("cmim", LIBRARY, {"w": spice(w), "l": spice(l)})
+    if pcell is None:
+        raise RuntimeError(f"{LIBRARY} has no PCell cmim")
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    paint = Painter(layout, cell, kit)
+
+    # what the PCell drew
+    def extent(layer_name):
+        region = db.Region(pcell.begin_shapes_rec(paint.index(layer_name))).merged()
+        if region.count() != 1:
+            raise RuntimeError(f"{LIBRARY} cmim drew {region.count()} shapes on {layer_name}")
+        return region.bbox()
+
+    plate = extent("MIM")
+    if plate != db.Box(0, 0, kit.to_dbu(w), kit.to_dbu(l)):
+        raise RuntimeError(f"{LIBRARY} cmim drew its MIM at {um(plate, kit)} for "
+                           f"w = {w:g} um, l = {l:g} um")
+    access = bring_down(paint, um(plate, kit), um(extent("Metal5"), kit),
+                        um(extent("TopMetal1"), kit))
+    return Capacitor(cell=cell, model=kit.model("mim"), w=kit.snap(w), l=kit.snap(l),
+                     plate=plate, access=access)

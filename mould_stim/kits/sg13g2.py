@@ -31,9 +31,11 @@ LAYERS = {
     "Metal3.label": (30, 25),
     "Via3":         (49, 0),
     "Metal4":       (50, 0),
+    "Via4":         (66, 0),
     "Metal5":       (67, 0),
     "MIM":          (36, 0),
     "Vmim":         (129, 0),
+    "TopVia1":      (125, 0),
     "TopMetal1":    (126, 0),
     "TEXT":         (63, 0),
     "prBoundary":   (189, 4),
@@ -113,6 +115,7 @@ RULES = {
     "pfet_hv.lmin":             0.40,       # Gat.a4
     "pfet_hv.finger_max":       20.0,       # own limit, the kit sets none
     "mim.density_ff_um2":       1.5,        # cap_carea of the kit's models
+    "mim.fringe_ff_um":         0.04,       # CJSW of the kit's cap_cmim model, per um of edge
     "mim.wmin":                 1.14,
     "mim.wmax":                 30.0,       # largest single plate the generators draw
     "res_poly.sheet_ohm":       260.0,      # rppd, res_typ of the kit's models
@@ -127,6 +130,44 @@ RULES = {
     "pSD.space":                0.31,       # pSD.b
     "Cnt.psd_space":            0.09,       # Cnt.g1, pSD to Cont on N+Activ
     "Cnt.metal1_endcap":        0.05,       # M1.c1
+    # upper cuts and metals
+    "Via3.size":                0.19,       # V3.a
+    "Via3.space":               0.22,       # V3.b
+    "Via3.enc_below":           0.005,      # V3.c
+    "Via3.enc_below_end":       0.05,       # V3.c1
+    "Via3.enc_above":           0.005,      # M4.c
+    "Via3.enc_above_end":       0.05,       # M4.c1
+    "Via4.size":                0.19,       # V4.a
+    "Via4.space":               0.22,       # V4.b
+    "Via4.enc_below":           0.005,      # V4.c
+    "Via4.enc_below_end":       0.05,       # V4.c1
+    "Via4.enc_above":           0.005,      # M5.c
+    "Via4.enc_above_end":       0.05,       # M5.c1
+    "Metal4.width":             0.20,       # M4.a
+    "Metal4.space":             0.21,       # M4.b
+    "Metal4.area":              0.144,      # M4.d
+    "Metal5.width":             0.20,       # M5.a
+    "Metal5.space":             0.21,       # M5.b
+    "Metal5.wide_space":        0.24,       # M5.e
+    "Metal5.area":              0.144,      # M5.d
+    "TopVia1.size":             0.42,       # TV1.a
+    "TopVia1.space":            0.42,       # TV1.b
+    "TopVia1.enc_below":        0.10,       # TV1.c
+    "TopVia1.enc_above":        0.42,       # TV1.d
+    "TopMetal1.width":          1.64,       # TM1.a
+    "TopMetal1.space":          1.64,       # TM1.b
+    # MiM capacitor
+    "MIM.width":                1.14,       # MIM.a
+    "MIM.space":                0.60,       # MIM.b
+    "MIM.metal5_enclosure":     0.60,       # MIM.c
+    "MIM.via_enclosure":        0.36,       # MIM.d, Vmim as TopVia1
+    "MIM.topmetal1_space":      0.60,       # MIM.e
+    "MIM.area":                 1.30,       # MIM.f
+    "MIM.via4_space":           0.81,       # MIM.i of the kit's Magic rules
+    "MIM.topvia1_space":        1.17,       # Magic's MIM.c + MIM.d + M5.b
+    "Vmim.size":                0.42,       # TV1.a, as SG13_dev cmim draws it
+    "Vmim.space":               0.84,       # SG13_dev cmim
+    "Vmim.topmetal1_enclosure": 0.42,       # TV1.d, as SG13_dev cmim draws it
 }
 
 # ============================================================================

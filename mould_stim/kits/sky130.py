@@ -137,8 +137,27 @@ RULES = {
     "pfet_hv.lmin":             0.50,       # poly.13
     "pfet_hv.finger_max":       20.0,       # widest bin of the 5 V models
     "mim.density_ff_um2":       2.0,        # sw_cap_mim_ca of the kit's models
+    "mim.fringe_ff_um":         0.19,       # cpmimc of the kit's models, per um of edge
     "mim.wmin":                 1.0,
     "mim.wmax":                 30.0,       # largest single plate the generators draw
+    # MiM capacitor on met3, top plate on met4
+    "via3.size":                0.20,       # via3.1
+    "via3.space":               0.20,       # via3.2
+    "via3.enc_below":           0.06,       # via3.4
+    "via3.enc_below_end":       0.09,       # via3.5
+    "via3.enc_above":           0.065,      # met4.3
+    "via3.enc_above_end":       0.065,      # met4.3
+    "met4.width":               0.30,       # met4.1
+    "met4.space":               0.30,       # met4.2
+    "met4.area":                0.24,       # met4.4a
+    "capm.width":               1.0,        # capm.1
+    "capm.space":               0.84,       # capm.2a
+    "capm.plate_space":         1.2,        # capm.2b, bottom plate to met3 of another net
+    "capm.met3_enclosure":      0.14,       # capm.3
+    "capm.via3_enclosure":      0.14,       # capm.4
+    "capm.via3_space":          0.14,       # capm.5
+    "capm.via2_space":          0.14,       # capm.8
+    "capm.met3_space":          1.34,       # capm.11 as Magic checks it, the deck asks 0.5
     # guard rings
     "poly.tap_space":           0.055,      # poly.5
 }

@@ -97,6 +97,11 @@ GDS, and make analysis runs the shield check on every cell with a shielded
 net. doc/reports/route.rst describes the router, its test cells rt_shield
 and rt_ripup, and doc/studies/route_bench.py, its benchmark.
 
+The own drawn MiM unit capacitors of both kits, the SG13G2 cmim PCell
+beside them, and the common-centroid MiM arrays with their capacitance
+bench (the mim_ratio row) are described in doc/reports/mim.rst; make
+analysis checks a group's capacitance against the plates' area and edge.
+
 ## 2 Tools
 
 The project needs the following tools on the machine.
@@ -161,8 +166,9 @@ every binding row but startup at all five corners on both kits, the charge
 and stress rounds driven by the controller in rtl/
 (doc/reports/schematic.rst). Those rows stay open until stim_core is laid
 out. The startup row has no bench yet. The controller's testbench and
-proofs pass. The device sweep, the arrays, the mirror, the pair and the
-router test cells of the primitive library pass drc, lvs and pex in the two
-prims configurations. Every other row, cell and fault of the
+proofs pass. The device sweep, the arrays, the mirror, the pair, the MiM
+arrays and units and the router test cells of the primitive library pass
+drc, lvs and pex in the two prims configurations, and every prims row is
+met. Every other row, cell and fault of the
 core stands in signoff/pending, and doc/design_review.rst says what covers
 each finding of the plan's review.
