@@ -14,7 +14,7 @@ from .unit import DUMMY, check_groups, kit_of, layout_grid, once
 
 BOTTOM = "BOT"                  # bottom plates of every group
 RAIL = "VSS"                    # both plates of every dummy, and the guard ring
-GAP = 2.0                       # um between unit cells
+GAP = 2.0                       # um between unit cells, past TopMetal1.space and capm.met3_space
 
 # cells of the primitive library: unit plate and groups, or None for the sizing file's
 CELLS = {

@@ -162,13 +162,33 @@ both kits at those sizes, and pass drc, lvs and pex in
 `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
 doc/reports/unit.rst. The schematic of the whole core (DAC, bias tree,
 mirror and shield cascode, H-bridge, dump path and level shifters) meets
-every binding row but startup at all five corners on both kits, the charge
-and stress rounds driven by the controller in rtl/
-(doc/reports/schematic.rst). Those rows stay open until stim_core is laid
-out. The startup row has no bench yet. The controller's testbench and
-proofs pass. The device sweep, the arrays, the mirror, the pair, the MiM
-arrays and units and the router test cells of the primitive library pass
-drc, lvs and pex in the two prims configurations, and every prims row is
-met. Every other row, cell and fault of the
-core stands in signoff/pending, and doc/design_review.rst says what covers
-each finding of the plan's review.
+every binding row at all five corners on both kits, the charge and stress
+rounds driven by the controller in rtl/ (doc/reports/schematic.rst). On
+SKY130 the own noise check refuses every corner's noise run, a listed miss
+that the noise row's reason gives. Those rows stay open until stim_core is
+laid out. The controller's testbench and proofs pass.
+
+Every structure of the layout library is built on both kits: the LV and HV
+MOS devices (on SG13G2 both the own drawing and the kit's PCells), guard
+rings, common-centroid arrays with dummy and guard rings, the ratioed
+mirror and the differential pair, MiM units and arrays, and the grid router
+with shielded nets. The centroid check and the ring and dummy rule run on
+every array in make analysis. In the CI run of commit 42afb7c both prims
+configurations ended in SIGNOFF PASS.
+
+signoff/pending holds the rest, listed in the following table. The five
+planted faults of the specification wait for stim_core's layout. signoff
+fails a pending row under which nothing fails, so a fault that has no
+[[fault]] entry yet cannot stand in a row of its own; each is named once
+for each kit, in the reason of the row that it will gate.
+
+| Rows | Waiting for |
+|---|---|
+| stim_KIT:spec, every binding row | stim_core's layout |
+| weak unit (in dnl_low), short mirror (in full_scale), open route, electrode short and missing ring (in drop) | the DAC array's, the mirror's and the bridge's layouts, as [[fault]] entries |
+| views:verilog_a, views:datasheet | the core's model and datasheet |
+| crossings:* | the crossing runs outside CI |
+| monitor_KIT:*, hcvc_KIT:*, pump_KIT:* | the later blocks |
+| kit_lvs:sg13g2 | a tool row: make kit-lvs runs the kit's deck in its place |
+
+doc/design_review.rst says what covers each finding of the plan's review.
