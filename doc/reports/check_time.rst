@@ -206,14 +206,45 @@ the run was not recorded. Four of those rows are over their budget: SKY130
 dnl (9.51 of 8), fs (6.38 of 6), unit, drop and noise (3.12 of 3), and
 startup (4.14 of 4).
 
+The MiM units and arrays came with commit 42afb7c: four cells and the mim
+bench in the prims configurations, a capacitor pair in the pcellmatch bench
+and the MiM check in make analysis. The two-core run of commit 56e5dd5, in
+the same way, ended green in 2417 s (40.3 minutes), with 78.21
+core-minutes in its table, listed in the following table against the
+budget of section 1.
+
+=================================  ======  =======  ======
+Item                               Runs    2 cores  Budget
+=================================  ======  =======  ======
+stim_sg13g2 dnl                    200     15.91    15
+stim_sky130 dnl                    200     7.32     8
+stim_sg13g2 charge, stress         25      6.38     7
+stim_sky130 charge, stress         25      2.89     4
+fs, both kits                      410     5.91     6
+unit, drop, noise, both kits       120     2.71     3
+startup, both kits                 20      3.47     4
+loops and faults, both kits        40      19.03    20
+prims benches, both kits           107     4.21     5
+opcheck, both kits (signoff sim)   10      1.01
+make test                                  4.23     5
+make rtl-test, proofs                      0.27     1
+make kit-lvs                               3.39     4
+make analysis                              1.53     3
+total of the table                 1157    78.21    87
+=================================  ======  =======  ======
+
+The mim benches took 0.11 core-minutes of it. Only the SG13G2 dnl runs are
+over their budget in this run, by 0.91.
+
 4 Misses and weaknesses
 =======================
 
 - **Budget met on one machine only.** The two-core run of commit 5712f2b
   took 23.6 minutes here, that of commit a0379ee, with the loops and
   startup benches, 34.0 minutes, that of commit f3e7ecd, with the
-  primitive library, 35.4 minutes, and that of commit 622c99a, with the
-  grid router, 41.6 minutes, against a budget of 45; but the work of
+  primitive library, 35.4 minutes, that of commit 622c99a, with the grid
+  router, 41.6 minutes, and that of commit 56e5dd5, with the MiM arrays,
+  40.3 minutes, against a budget of 45; but the work of
   5712f2b took 51.2 minutes on the machine of the run of commit 09389e0,
   and the largest step of 40 us saves about a tenth of the dnl
   iterations only. On a machine as slow as that one the check would now be

@@ -61,8 +61,8 @@ sign-off runs of that bench. benches/startup.sp ramps both supplies up from
 The two-core and the eight-core runs of `bash .ci/run` on a clean clone
 of commit 5712f2b, the two-core runs of commits a0379ee (34.0 minutes, with
 the loops and startup benches), f3e7ecd (35.4 minutes, with the primitive
-library) and 622c99a (41.6 minutes, with the grid router), and their
-core-time tables, are given in
+library), 622c99a (41.6 minutes, with the grid router) and 56e5dd5 (40.3
+minutes, with the MiM arrays), and their core-time tables, are given in
 doc/reports/check_time.rst. .ci/run bounds `make check` at 58 minutes.
 
 The schematic netlists under cells/KIT/ are generated files, committed so
