@@ -4,10 +4,10 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_batch import run_deck
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "mim.sp"
 
@@ -22,13 +22,8 @@ def run(tmp_path, values):
     for name, lines in arrays.items():
         line = re.search(rf"^{name} .*$", text, re.MULTILINE).group(0)
         text = text.replace(line, "\n".join(item.format(**values) for item in lines))
-    lines = text.splitlines()
-    lines.insert(1, ".param vdd = 1.8")
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    return re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)
+    found, _ = run_deck(tmp_path, text, "vdd = 1.8")
+    return found
 
 
 @pytest.fixture(autouse=True)

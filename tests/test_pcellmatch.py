@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_batch import run_deck
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "pcellmatch.sp"
 KINDS = ("nfet_lv", "pfet_lv", "nfet_hv", "pfet_hv")
@@ -36,13 +37,8 @@ def run(tmp_path, errors, cap_error=0.0):
         line = re.search(rf"^{name} .*$", text, re.MULTILINE).group(0)
         top, bottom = line.split()[1:3]
         text = text.replace(line, f"C{name[1:]} {top} {bottom} {farads:.12g}")
-    lines = text.splitlines()
-    lines.insert(1, ".param vdd = 1.2 vddh = 3.3")
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    found, result = run_deck(tmp_path, text, "vdd = 1.2 vddh = 3.3")
+    figures = dict(found)
     return {name: float(value) for name, value in figures.items()}, result
 
 

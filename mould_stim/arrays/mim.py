@@ -5,12 +5,11 @@
 import klayout.db as db
 
 from .. import sizes
-from ..devices.guard import guard_ring
 from ..geometry import Painter
 from ..devices.mim import mim
 from ..route import Router, region
 from . import centroid
-from .unit import DUMMY, check_groups, kit_of, layout_grid, once
+from .unit import DUMMY, check_groups, kit_of, layout_grid, once, ring_around
 
 BOTTOM = "BOT"                  # bottom plates of every group
 RAIL = "VSS"                    # both plates of every dummy, and the guard ring
@@ -108,20 +107,7 @@ def array(layout, kit, name, size, groups):
     placed = cell.bbox().to_dtype(kit.dbu)
     area = region(kit, (placed.left, placed.bottom, placed.right, placed.top),
                   below=len(rows[0]) + 3, above=1, sides=2)
-    stack = router.stack
-    reach = max(stack.v_reach, stack.h_reach, stack.v_width // 2, stack.h_width // 2,
-                stack.lower_size) * kit.dbu
-    clear = reach + max(kit.rule(f"{metal}.space") for metal in kit.metals[:3])
-    edges = cell.bbox()
-    for entry in units:
-        edges += db.Box(*entry["box"])
-    edges = edges.to_dtype(kit.dbu)
-    inner = (min(edges.left, area[0] - clear), min(edges.bottom, area[1] - clear),
-             max(edges.right, area[2] + clear), max(edges.top, area[3] + clear))
-    ring = guard_ring(layout, kit, "nmos", tuple(kit.snap(value) for value in inner),
-                      name=f"{name}_ring")
-    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
-    router.add(RAIL, ring.access["bottom"], "above")
+    ring_around(layout, kit, cell, router, units, area, "nmos", RAIL)
 
     labelled = ports(names)
     router.route(area, order=labelled[:-2] + [BOTTOM, RAIL])

@@ -247,6 +247,20 @@ def array(layout, kit, name, role, size, groups, nets=None, ports=None):
     area = region(kit, (placed.left, placed.bottom, placed.right, placed.top),
                   below=len(below[0]) + 2, above=len(above[-1]) + 2,
                   sides=len(spanning) + 2)
+    ring_around(layout, kit, cell, router, units, area, VARIANTS[role], BODY)
+
+    router.route(area, order=net_order(nets))
+    router.label(labelled)
+    return cell, {"cell": name, "kit": kit.name, "units": units}
+
+
+def ring_around(layout, kit, cell, router, units, area, variant, net):
+    """A guard ring round the unit boxes and the routing region, its bottom a pin of net.
+
+    The ring's inner box clears every track of the region by a wire's reach
+    and the routing metals' widest spacing.
+    """
+    stack = router.stack
     reach = max(stack.v_reach, stack.h_reach, stack.v_width // 2, stack.h_width // 2,
                 stack.lower_size) * kit.dbu
     clear = reach + max(kit.rule(f"{metal}.space") for metal in kit.metals[:3])
@@ -254,16 +268,13 @@ def array(layout, kit, name, role, size, groups, nets=None, ports=None):
     for unit in units:
         edges += db.Box(*unit["box"])
     edges = edges.to_dtype(kit.dbu)
-    ring_box = (min(edges.left, area[0] - clear), min(edges.bottom, area[1] - clear),
-                max(edges.right, area[2] + clear), max(edges.top, area[3] + clear))
-    ring = guard_ring(layout, kit, VARIANTS[role], tuple(kit.snap(value) for value in ring_box),
-                      name=f"{name}_ring")
+    inner = (min(edges.left, area[0] - clear), min(edges.bottom, area[1] - clear),
+             max(edges.right, area[2] + clear), max(edges.top, area[3] + clear))
+    ring = guard_ring(layout, kit, variant, tuple(kit.snap(value) for value in inner),
+                      name=f"{cell.name}_ring")
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
-    router.add(BODY, ring.access["bottom"], "above")
-
-    router.route(area, order=net_order(nets))
-    router.label(labelled)
-    return cell, {"cell": name, "kit": kit.name, "units": units}
+    router.add(net, ring.access["bottom"], "above")
+    return ring
 
 
 def once(items):
