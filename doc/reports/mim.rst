@@ -78,8 +78,9 @@ with 1 V of AC at 100 kHz, and prints each group's capacitance and
 ratio_err_pct = 100 (C_g / (n_g C_a) - 1) for b and c of arr_mim_124 and
 C_c / C_g - 1 for arr_mim_hold. The locked row mim_ratio holds every value
 within 0.5 % on the extracted netlists. ``signoff run
-signoff/prims_KIT.toml --only spec`` on the tree of this change gave the
-figures in the following table.
+signoff/prims_KIT.toml`` in the CI run of commit 42afb7c gave the figures
+in the following table, the same as a run with ``--only spec`` on its tree
+before the commit.
 
 =============================  =====================  =====================
 Figure                         SKY130                 SG13G2
@@ -99,7 +100,7 @@ which takes group c of arr_mim_124 from the tt run and sets it against the
 kit's area capacitance times the drawn plate area plus its fringe
 capacitance times the plate edge, read from the GDS (2.0 fF/um² and
 0.19 fF/um on SKY130, 1.5 fF/um² and 0.04 fF/um on SG13G2). The two must
-agree within 15 %. The tt runs above gave 860.9 against 830.4 fF (1.037)
+agree within 15 %. In that CI run it gave 860.9 against 830.4 fF (1.037)
 on SKY130 and 612.4 against 606.4 fF (1.010) on SG13G2. Its tests take a
 hand-drawn array, pass 14 % either way and fail 16 % either way and a
 factor of 2, and fail a missing or garbled log, layout or map.
