@@ -75,9 +75,9 @@ The findings and their cover are listed in the following table.
        CI, and tests/test_rtl.py shows the proof failing on planted bugs
        (DUMP opening one edge early, a bottom switch closing one edge late).
        The charge and stress rows, driven by the same RTL through d_cosim,
-       are met at all corners of both kits, with PB's gate to drain at most
-       5.515 V on SKY130 and 3.614 V on SG13G2 (doc/reports/schematic.rst,
-       sections 3 and 6).
+       are met at all corners of both kits from legs at VSS, with PB's gate
+       to drain at most 5.515 V on SKY130 and 3.614 V on SG13G2
+       (doc/reports/schematic.rst, sections 3 and 6).
    * - 4
      - Stress limits equal to the fast supplies
      - high

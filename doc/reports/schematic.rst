@@ -97,7 +97,8 @@ instantiates stim_core and feeds it from {vdd} and {vddh}. IREF is an ideal
 0.5 uA source. The DC benches hold the bridge in the anodic phase (PA and NB
 closed) and load EA with RS (4.7 kOhm) alone, returned to VSS through NB.
 The transient benches load the electrode with the full model (RS in series
-with CDL = 330 nF, shunted by RCT = 40 MOhm), discharged at the start, and
+with CDL = 330 nF, shunted by RCT = 40 MOhm), discharged, with both legs at
+VSS at the start (an .ic), which the open bridge does not hold in IDLE. They
 take every switch and thermometer line from the state machine through
 ngspice's d_cosim (Icarus Verilog), clocked at 1 MHz through an adc_bridge.
 The clock is a behavioural source that steps up 1 ps ahead of 0.5 us and of
@@ -305,6 +306,11 @@ before and their substrate current no longer lifts the low-drop current
 V(EA) at the 1 % point rather than the swept source, which leaves out NB's
 drop.
 
+These rounds start from legs at VSS. On SKY130 a round at code 1 after the
+bridge has idled fails the charge row, because leakage of the open bridge
+lifts the floating legs and EA's 2 pF plate then empties through the
+electrode in the anodic phase.
+
 The charge and stress figures per corner are listed in the following
 table: imbalance_pct at codes 1 and 31, and the three stress peaks, the
 worst of codes 0, 1 and 31.
@@ -404,6 +410,10 @@ SG13G2 over the 200 dnl runs, under the LV ratings of 1.95 V and 1.65 V.
 5 Misses and weaknesses
 =======================
 
+- **Charge row from an idle bridge.** These rounds start from legs at VSS.
+  On SKY130 a round at code 1 after the bridge has idled fails the charge
+  row, because leakage of the open bridge lifts the floating legs and EA's
+  2 pF plate then empties through the electrode in the anodic phase.
 - **SKY130 noise runs refused by the own check.** The kit's
   nfet_g5v0d10v5 model gives the closed bottom switch NB a negative channel
   noise at every corner (-3.7e-27 A^2 from its thermal generator at tt, and
@@ -524,7 +534,11 @@ rst_n           in         asynchronous reset, low: IDLE, bridge open, DUMP
                            closed, code 0
 start           in         starts a round when seen in IDLE
 code[4:0]       in         binary code, followed in IDLE and captured when a
-                           round starts
+                           round starts. It must be steady for at least 18
+                           cycles before the edge that sees start, as in
+                           the charge bench; a code changed in the start
+                           cycle settles inside the anodic phase and fails
+                           the charge row.
 phase_len[7:0]  in         cycles of each phase, captured at the start
 gap_len[7:0]    in         cycles of the gap, captured at the start
 discharge_len   in         cycles of NA and NB closed after a round, 0 for

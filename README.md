@@ -162,8 +162,10 @@ both kits at those sizes, and pass drc, lvs and pex in
 `signoff run signoff/stim_sg13g2.toml`. Their rows and figures are in
 doc/reports/unit.rst. The schematic of the whole core (DAC, bias tree,
 mirror and shield cascode, H-bridge, dump path and level shifters) meets
-every binding row at all five corners on both kits, the charge and stress
-rounds driven by the controller in rtl/ (doc/reports/schematic.rst). On
+every binding row at all five corners on both kits, except the charge row,
+which is met only from legs at VSS and on SKY130 fails at code 1 for a
+round after the bridge has idled. The charge and stress rounds are driven
+by the controller in rtl/ (doc/reports/schematic.rst). On
 SKY130 the own noise check refuses every corner's noise run, a listed miss
 that the noise row's reason gives. Those rows stay open until stim_core is
 laid out. The controller's testbench and proofs pass.
